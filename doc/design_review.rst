@@ -1,0 +1,345 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  Review findings of the idulc plan and their cover
+   ----------------------------------------------------------------------------
+
+==================
+idulc Review Table
+==================
+
+1 Scope
+-------
+
+The plan of the library, the architecture, has had two reviews. The first
+is the design review of the plan, held before any design work, with eleven
+serious findings (R1 to R11) and two minor findings (M1 and M2). The second
+review of the plan found five further cases, which held for the plan. The
+tables below give each finding and each case in the project's words, with
+its severity, its fix, and the test or sign-off row that covers it.
+
+The figures that the design review of the plan marks as measured were
+measured by the plan's reviewers with the kit's models, not by this project.
+Nothing of the second review was simulated.
+
+A cell, check or bench that does not exist yet is named with the issue that
+will add it. Section 4 lists those issues in the plan's order. The row
+names are those of the specification, and every row named below is written
+and stands on the pending list until its bench exists.
+
+2 Design Review of the Plan
+---------------------------
+
+The findings of the design review of the plan are given below.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The universal converter had one input for both swings. Liberty
+       relates a pin to one supply and sign-off drives it at one level.
+       Driven at VDDL, the down path's hv inverter on VDDH does not switch
+       and YL stays at 0. Driven at VDDH, the up arc is judged against a
+       table made at VDDL.
+     - serious
+     - The converter has two inputs, AL on VDDL and AH on VDDH, each behind
+       its own switch (the library description, section 5.4).
+     - signoff's logic and arcs checks on idulc_universal_1 at the typical
+       and slow corners, and the rows ``universal_1_down_yl_low`` and
+       ``universal_1_down_yl_high``. None exists yet. The universal
+       converter issue adds the cell, its Liberty and its benches.
+   * - R2
+     - With one input, the oxide bound of the pad-side input reached the
+       up path's lv inverter through the up switch, so the oxide rule check
+       failed the cell. At power-up with VDDL off, the unpowered select
+       logic could open the up switch and put the pad supply on a
+       thin-oxide gate.
+     - serious
+     - With split inputs no path joins AH to an lv device. The up switch is
+       lv and passes only AL.
+     - The oxide rule check on both universal converters, and the power-up
+       bench of the rows ``universal_1_vddl_off_yh_low`` and
+       ``universal_1_vddl_off_yh_high``, which ramps VDDL after VDDH. The
+       characterisation issue of idulc_levelup_1 adds the oxide rule check,
+       and the universal converter issue runs it on idulc_universal_1 and
+       adds the bench.
+   * - R3
+     - One converter could not serve both directions of a pad. Wired for
+       up-conversion, down mode failed. Wired for down-conversion, up mode
+       overstressed the lv inverter. A blocked YH held at 0 fought any
+       outside driver on the pad.
+     - serious
+     - YH is three-state and driven only in up mode, so one converter
+       serves a bidirectional pad (bits 0 and 1 of the GPIO slice).
+     - For the converter, the rows ``universal_1_block_yh_low``,
+       ``universal_1_block_yh_high``, ``universal_1_down_yh_low`` and
+       ``universal_1_down_yh_high``, which pull YH to each rail, and the
+       Liberty capacitance of YH with its driver off. The universal
+       converter issue adds them. For the slice, the Icarus and ngspice
+       benches that switch up, down and block modes, which the GPIO slice
+       issue adds.
+   * - R4
+     - The off-grid pin fault could not be planted in a stick diagram,
+       because the compiler puts every strap on a track. A moved strap stays
+       on the grid, the pin-access check catches nothing, and the fault
+       entry fails the sign-off run.
+     - serious
+     - The fault is a patch to the stick compiler's pin output for one
+       cell, rebuilt into ``build/``, and the pin-access check reads the LEF
+       just built.
+     - ``tests/test_stick.py`` shows that the parser rejects a column, a
+       Metal1 strap and a Metal2 strap off the grid, which is why the fault
+       cannot be planted in a stick file. ``tests/test_pinaccess.py`` shows
+       that the pin-access check rejects a Metal2 pin 0.005 um off its
+       track. The fault entry itself (``plan:fault:pin_off_grid``) does not
+       exist yet. The idulc_leveldown_1 issue adds it.
+   * - R5
+     - The level-up and level-down limits lay below the kit cells they were
+       meant to match. The kit's sg13g2_LevelUp failed five of its six edge
+       limits and its fast power limit, and the level-down slow limit lay
+       1 ps under the kit's level-down.
+     - serious
+     - Each limit is the kit cell's slower edge at the same corner and
+       load, rounded up, and the kit's power rounded up. Goals beyond the
+       kit are stretch rows.
+     - The per-corner rows ``levelup_1_rise_typ``, ``_slow`` and ``_fast``,
+       the same ``levelup_1_fall`` and ``levelup_1_power`` rows, and the
+       ``leveldown_1_rise`` and ``leveldown_1_fall`` rows, with the same
+       bench run on the kit's cell. The characterisation issue of
+       idulc_levelup_1 adds the level-up benches and the kit anchor bench.
+       The idulc_leveldown_1 issue adds the level-down bench.
+   * - R6
+     - The plan claimed that a cascode level-up lowers the lowest VDDL, but
+       the cascode's hv device, gated by VDDL, has the same overdrive limit
+       as the plain hv input.
+     - serious
+     - The claim is removed. Only forward body bias moves the lowest VDDL.
+     - The VDDL sweep of the rows ``levelup_1_lowest_vddl`` and
+       ``levelup_1_lowest_vddl_worst``, which the characterisation issue of
+       idulc_levelup_1 adds, and of the rows ``levelup_fbb_1_lowest_vddl``
+       and ``levelup_fbb_1_lowest_vddl_worst``, which the remaining cells
+       issue adds.
+   * - R7
+     - The named slow corner is not the worst case of up-conversion. With
+       slow models and VDDL at its slow value, the kit's level-up is slower
+       at VDDH 3.6 V and 125 C than at the named slow corner, and at VDDL
+       1.00 V and -40 C it fails.
+     - serious
+     - The up-converting cells are also judged with slow models over VDDH
+       3.0 V and 3.6 V and over -40 C and 125 C.
+     - The rows with ``at`` over VDDH and temperature at the slow corner,
+       ``levelup_1_rise_worst``, ``levelup_1_fall_worst``,
+       ``levelup_1_swing_low_worst``, ``levelup_1_swing_high_worst`` and
+       ``levelup_1_lowest_vddl_worst``. The characterisation issue of
+       idulc_levelup_1 adds their benches and the lowest-VDDL sweep at the
+       same points. Case 3 of the second review extends this fix to the
+       other up-converting cells.
+   * - R8
+     - The CI budget summed to exactly 60 minutes on 8 cores, judged the
+       central cells and the slice twice, made the central run wait for all
+       ten cells, and would take about 96 minutes on 2 cores.
+     - serious
+     - Budgets are given at 2 cores, with a total of 51 minutes. The
+       central configuration has its own block of the central cells, and
+       nothing is judged twice.
+     - ``.ci/run`` and ``make test`` print the time of each stage and the
+       total. The first measured times are given in the closing note of
+       the first issue.
+   * - R9
+     - The transistor-level slice could not finish. It holds about 1,490
+       devices at about 2.9 s per simulated ns, and the kit's antenna diode
+       model, with a transit time of 700 ns, stops ngspice on a falling pad
+       edge.
+     - serious
+     - ngspice runs a fixed pattern of at most 150 ns at the typical
+       corner. Each signal pad is replaced by its measured capacitance and
+       series resistor, named as a stand-in, and the power pads are left
+       out. An open row keeps the kit's model as the reason.
+     - The ngspice slice bench with its recorded run time, a kept case that
+       shows the kit pad's stall, and the open row
+       ``plan:slice:pad_model``. The GPIO slice issue adds the bench and
+       the case.
+   * - R10
+     - The Liberty loads stopped at 200 fF, but a pad alone loads its
+       driver with 256 fF. OpenSTA extrapolated the pad arcs, and Icarus
+       used a load far too light.
+     - serious
+     - The Liberty tables have six loads up to 1 pF, max_capacitance is the
+       top of the table, and idulc_levelup_4 drives the pads.
+     - The swing rows at 1 pF, ``levelup_1_swing_low`` and
+       ``levelup_1_swing_high`` and the same rows of every other converter
+       and the clamp, and signoff's liberty and arcs checks at the 1 pF
+       point. For idulc_levelup_1 the characterisation issue adds the
+       Liberty and the bench. The other cells' rows come with their issues.
+   * - R11
+     - Rows beside the idulc rows broke the grid and the wells. A row next
+       to 180 um pads sat off the horizontal grid. The standard-cell n-well,
+       which reaches beyond its row, came too near an idulc n-well for
+       NW.b1. An nBuLay margin of half NBL.d left less than NBL.d between
+       neighbours.
+     - serious
+     - Rows start on a multiple of the horizontal track pitch, one empty
+       standard-cell row separates idulc and standard-cell rows, and the
+       nBuLay margin is half NBL.c (the library description, section 3.1).
+     - The invariant table holds the three values, and no test reads them
+       yet. signoff's abutment check passes on rows of idulc_levelup_1 in
+       ``signoff run signoff/central.toml``. The routed DRC on the slice
+       does not exist yet. The GPIO slice issue adds it.
+   * - M1
+     - The bias tap decoupled VBB to VDDL. With VBB weakly driven, VDDL
+       noise coupled onto VBB and could lift the isolated p-well toward its
+       source junctions.
+     - minor
+     - VBB is decoupled to VSS.
+     - A bench that steps VDDL with VBB driven through a high impedance
+       (``plan:bench:biastap_coupling``). The remaining cells issue adds it
+       with idulc_biastap.
+   * - M2
+     - A hold-low NMOS decoded on VDDL would close about 1.5 ns before an
+       hv switch opened at the slow corner and short the converter's input
+       to VSS at every switch-off.
+     - minor
+     - Each hold device is driven from its own switch's control.
+     - A mode-change bench that measures the input current at each
+       switch-off (``plan:bench:switch_off_current``). The universal
+       converter issue adds it.
+
+3 Second Review of the Plan
+---------------------------
+
+The cases of the second review of the plan are given below. Each case is
+graded serious, because each lets a cell or the slice fail with a supply
+off or at a supply corner without a failing row, or, in case 5, makes a
+correct cell fail its row. The fixes are requirements in the library
+description, sections 2.3, 5.4 and 5.9. Each row of idulc_universal_1
+named below has a twin for idulc_universal_dox_1, with the prefix
+``universal_dox_1`` in place of ``universal_1``, and the studies issue adds
+that cell.
+
+.. list-table:: Cases of the second review of the plan
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - YH can keep driving the pad when VDDL is lost in up mode. The
+       cross-coupled level-up of the YH enable holds its enabled state when
+       both its inputs fall to 0, and the planned bench ramps VDDL up from
+       0 V only.
+     - serious
+     - The YH enable is forced to the disabled state whenever VDDL is off,
+       whatever its earlier state. A sizing skew that settles the latch only
+       when VDDL starts from 0 V is not enough. The bench ramps VDDL down
+       from up mode as well as up from 0 V, with YH pulled to each rail in
+       turn.
+     - The rows ``universal_1_vddl_off_yh_low`` and
+       ``universal_1_vddl_off_yh_high``. The universal converter issue adds
+       the cell and the bench.
+   * - 2
+     - The slice's ISO is made in a VDDL flip-flop and passed through
+       idulc_levelup_1, whose latch state is not defined with VDDL off. Pad
+       3 can then go high with VDDH up and VDDL off.
+     - serious
+     - ISO comes from a VDDH-domain block pin that is valid without VDDL. A
+       slice bench with VDDH up and VDDL off checks that pad 3 stays at 0.
+     - The row ``slice_vddl_off_pad3``, which the GPIO slice issue covers
+       with the slice and its bench, and the clamp's own row
+       ``isoclamp_1_vddl_off_iso``, which the remaining cells issue covers.
+   * - 3
+     - Only idulc_levelup_1 had rows at the worst supply case. The
+       lowest-VDDL row of the other up-converting cells used the named
+       corners only.
+     - serious
+     - The swing and lowest-VDDL rows apply to every up-converting cell with
+       slow models at VDDH 3.00 V and 3.60 V and at -40 C and 125 C.
+     - The rows ending in ``_worst`` for idulc_levelup_1, which the
+       characterisation issue of idulc_levelup_1 covers, for
+       idulc_universal_1 (``universal_1_yh_swing_low_worst``,
+       ``universal_1_yh_swing_high_worst`` and
+       ``universal_1_lowest_vddl_worst``), which the universal converter
+       issue covers, and for idulc_levelup_fbb_1 and idulc_levelup_4, which
+       the remaining cells issue covers.
+   * - 4
+     - YL is not defined in block and up modes when VDDH is off, because
+       the complementary input of the level-down comes from an inverter on
+       VDDH.
+     - serious
+     - YL is gated by the core-side down enable in a gate powered from
+       VDDL, so that YL is below 5 % of VDDL in block and up modes with
+       VDDL up and VDDH off.
+     - The row ``universal_1_vddh_off_yl``. The universal converter issue
+       adds the cell and the bench.
+   * - 5
+     - The mode row required YL low in down mode, where the select table
+       gives YL = AH, and never checked YL in up mode.
+     - serious
+     - The mode rows are split. In block mode, YH is released and YL is
+       low. In down mode, YH is released and YL follows AH. In up mode, YL
+       is low with AH at either level.
+     - The rows ``universal_1_block_yh_low``, ``universal_1_block_yh_high``,
+       ``universal_1_block_yl``, ``universal_1_down_yh_low``,
+       ``universal_1_down_yh_high``, ``universal_1_down_yl_low``,
+       ``universal_1_down_yl_high`` and ``universal_1_up_yl``. The
+       universal converter issue adds the cell and the bench.
+
+4 Issues That Add the Missing Tests
+-----------------------------------
+
+The first issue built the invariant table and its tests
+(``tests/test_invariants.py``), the rule table (``tests/test_rules.py``),
+the stick compiler with its off-grid tests (``tests/test_stick.py``), the
+CDL and LEF writers, the pin-access check (``tests/test_pinaccess.py``),
+idulc_levelup_1 with its layout passing signoff's layout checks, and every
+specification row. The issues that add the missing tests are listed below
+in the plan's order.
+
+.. list-table:: Issues that add the missing tests
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Issue
+     - Adds
+     - Covers
+   * - the characterisation issue of idulc_levelup_1
+     - Liberty at the three corners, the benches of idulc_levelup_1's rows,
+       the lowest-VDDL sweep, the kit anchor bench, the oxide rule check and
+       its hv-to-lv fault
+     - R5, R6, R7 and R10 for idulc_levelup_1, the oxide rule check of R2,
+       and case 3 for idulc_levelup_1
+   * - the idulc_leveldown_1 issue
+     - idulc_leveldown_1 with every view, its bench, and the off-grid pin
+       fault
+     - R4, and R5 for the level-down
+   * - the universal converter issue
+     - idulc_universal_1 with every view, its mode, power-up and
+       switch-off benches
+     - R1, R2, the converter part of R3, M2, and cases 1, 3, 4 and 5 for
+       idulc_universal_1
+   * - the central block issue
+     - the central block of the three central cells, placed and routed
+     - the routed check of ``signoff/central.toml``
+   * - the GPIO slice issue
+     - the four-bit GPIO slice, its Icarus and ngspice benches, its routed
+       DRC and its power-up bench
+     - R3, R9, the routed part of R11, and case 2
+   * - the studies issue
+     - the studies of the architecture, section 7, and idulc_universal_dox_1
+       from the dual-oxide sweep
+     - the rows of idulc_universal_dox_1 named in sections 2 and 3
+   * - the remaining cells issue
+     - the forward-bias level-up, the drive-4 cells, the clamp, the bias tap
+       with its M1 bench, and the filler
+     - R6 for idulc_levelup_fbb_1, M1, the clamp's row of case 2, and case
+       3 for idulc_levelup_fbb_1 and idulc_levelup_4
+
+R8 needs no further issue, because the stage times are printed by every CI
+run.

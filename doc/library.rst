@@ -1,0 +1,920 @@
+..
+   ----------------------------------------------------------------------------
+   library.rst  Datasheet of the idulc interface cell library
+   ----------------------------------------------------------------------------
+
+==========================
+idulc Library Description
+==========================
+
+1 Library
+---------
+
+idulc is a library of core-to-pad interface cells for IHP SG13G2. Each cell
+sits between the core supply domain and the pad supply domain and is one pad
+pitch wide, so that a column of interface cells lines up with the pads of a
+GPIO bank. The circuits follow the reference paper, A Dual Oxide CMOS
+Universal Voltage Converter for Power Management in Multi-VDD SoCs, sections
+4 and 5. The plan of the library is the architecture, and the findings of
+its two reviews and the tests that cover them are in the review table.
+
+The library holds the ten cells listed below. The first three are the
+central cells and are built first. A cell counts as built when its schematic
+and stick diagram exist and its layout, CDL and LEF are generated from them.
+
+.. list-table:: Cells of the library
+   :header-rows: 1
+   :widths: 22 30 18 18 12
+
+   * - Cell
+     - Function
+     - Inputs (domain)
+     - Outputs (domain)
+     - Built
+   * - idulc_levelup_1
+     - cross-coupled level-up, drive 1
+     - A (VDDL)
+     - Y (VDDH)
+     - yes
+   * - idulc_leveldown_1
+     - differential-input level-down, drive 1
+     - A (VDDH)
+     - Y (VDDL)
+     - no
+   * - idulc_universal_1
+     - universal converter, area-optimal topology
+     - AL (VDDL), AH (VDDH), S0 and S1 (VDDL)
+     - YH (VDDH, three-state), YL (VDDL)
+     - no
+   * - idulc_universal_dox_1
+     - universal converter after the dual-oxide sweep
+     - as idulc_universal_1
+     - as idulc_universal_1
+     - no
+   * - idulc_levelup_fbb_1
+     - level-up with its input NMOS in an isolated p-well on VBB
+     - A (VDDL)
+     - Y (VDDH)
+     - no
+   * - idulc_levelup_4
+     - cross-coupled level-up, drive 4
+     - A (VDDL)
+     - Y (VDDH)
+     - no
+   * - idulc_leveldown_4
+     - differential-input level-down, drive 4
+     - A (VDDH)
+     - Y (VDDL)
+     - no
+   * - idulc_isoclamp_1
+     - output isolation clamp, Y = A and not ISO
+     - A and ISO (VDDH)
+     - Y (VDDH)
+     - no
+   * - idulc_biastap
+     - VBB entry and decoupling for the row
+     - none
+     - none
+     - no
+   * - idulc_fill
+     - pitch filler that carries the tracks and wells
+     - none
+     - none
+     - no
+
+Every cell has all four supply pins of section 2, so that every cell carries
+every supply track.
+
+2 Supply Domains and Corners
+----------------------------
+
+2.1 Supply pins
+~~~~~~~~~~~~~~~
+
+The cells have the four supply pins given in the table below.
+
+.. list-table:: Supply pins
+   :header-rows: 1
+   :widths: 12 32 16 16 16
+
+   * - Pin
+     - Domain
+     - Typical
+     - Slow
+     - Fast
+   * - VDDL
+     - core supply
+     - 1.20 V
+     - 1.08 V
+     - 1.32 V
+   * - VDDH
+     - pad supply
+     - 3.30 V
+     - 3.00 V
+     - 3.60 V
+   * - VSS
+     - common ground
+     - 0 V
+     - 0 V
+     - 0 V
+   * - VBB
+     - body bias of isolated p-wells
+     - 0 V
+     - 0 V
+     - 0 V
+
+VBB stays at 0 V at every corner. Only the benches of the forward-bias
+level-up (section 5.6) sweep it, from 0 V up to its junction-safe limit.
+
+2.2 Sign-off corners
+~~~~~~~~~~~~~~~~~~~~
+
+The library is signed off at the three corners below. Their names follow
+the names of the kit's sg13g2_io Liberty files.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Corner
+     - MOS models
+     - Temperature
+     - Supplies
+   * - typ_1p20V_3p30V_25C
+     - mos_tt
+     - 25 C
+     - typical VDDL and VDDH
+   * - slow_1p08V_3p00V_125C
+     - mos_ss
+     - 125 C
+     - slow VDDL and VDDH
+   * - fast_1p32V_3p60V_m40C
+     - mos_ff
+     - -40 C
+     - fast VDDL and VDDH
+
+2.3 Worst supply case of the up-converting cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two supplies are independent, so the named corners are not the worst
+case of every figure. A ratioed level-up is slowest with slow models, VDDL
+low and VDDH high, because its pull-downs have only VDDL of gate drive
+against loads on VDDH. The up-converting cells are idulc_levelup_1,
+idulc_universal_1 and idulc_universal_dox_1 (through YH),
+idulc_levelup_fbb_1 and idulc_levelup_4.
+
+The swing rows and the lowest-VDDL rows apply to every up-converting cell
+with slow models and VDDL at its slow value, at VDDH 3.00 V and 3.60 V and
+at -40 C and 125 C (the second review of the plan, case 3). idulc_levelup_1
+also holds its delay limit at these points (section 8.2).
+
+3 Grid and Invariant Table
+--------------------------
+
+3.1 Invariant table
+~~~~~~~~~~~~~~~~~~~
+
+Every number that two cells, a cell and a block, or a cell and a check must
+agree on is fixed once, in the invariant table ``idulc/invariants.py``.
+Every generator and check imports it, and no other file repeats a value.
+The table as built is given below.
+
+.. list-table:: Invariant table
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Quantity
+     - Value
+     - Source
+   * - Site ``idulc_site``
+     - 80.00 x 11.34 um
+     - The width is the pitch, the SIZE of sg13g2_IOPadIn in the kit's
+       sg13g2_io LEF, read when the table is loaded. The height is three
+       sg13g2_stdcell rows of 3.78 um.
+   * - Horizontal tracks (Metal1, Metal3, Metal5)
+     - pitch 0.42 um, offset 0.21 um
+     - The pitch divides the cell height into 27 tracks.
+   * - Vertical tracks (Metal2, Metal4)
+     - pitch 0.50 um, offset 0.25 um
+     - The pitch divides the cell width into 160 tracks, so every pad
+       column has the same track phase.
+   * - Supply tracks
+     - four Metal3 rails of 0.62 um width
+     - Section 3.2 gives their tracks and positions.
+   * - n-well margin
+     - 0.90 um from every cell edge
+     - half of NW.b1
+   * - nBuLay margin
+     - 1.60 um from every cell edge
+     - Half of NBL.c. With the n-well margin of a neighbour it also meets
+       NBL.d.
+   * - Signal pins
+     - Metal1 or Metal2, centred on a track, at least two access points
+     - checked by the pin-access check (section 7.1)
+   * - Row placement in a block
+     - first row under 180 um pads at 180.18 um from the die edge
+     - Every idulc row starts on a multiple of the horizontal track pitch
+       from the tracks' origin.
+   * - Row separation
+     - one empty sg13g2_stdcell row
+     - The sg13g2_stdcell n-well reaches 0.39 um beyond its row.
+
+The offsets and the track positions were set in the first issue. They change
+only with every cell rebuilt in the same commit.
+
+The tests in ``tests/test_invariants.py`` check that the pitch equals the
+kit's pad width, that both grids divide the cell, the number of tracks each
+way, the position of the first and last track, that each supply rail lies
+inside the cell, and that a pitch or height just off its grid and a missing
+or garbled pad LEF fail. No test reads the row placement, the row
+separation or the nBuLay margin yet, and no generator uses them yet.
+
+3.2 Supply tracks
+~~~~~~~~~~~~~~~~~
+
+Each supply has its own Metal3 rail in every cell. A rail runs the full cell
+width on the horizontal track given below, and lies wholly inside the cell
+height, so that no rail is shared with a neighbour above or below. The
+track position is the offset plus the pitch times the track index.
+
+.. list-table:: Supply tracks
+   :header-rows: 1
+   :widths: 14 16 18 28 24
+
+   * - Net
+     - Track index
+     - Centre y (um)
+     - Rail from y to y (um)
+     - LEF USE
+   * - VSS
+     - 1
+     - 0.63
+     - 0.32 to 0.94
+     - GROUND
+   * - VBB
+     - 5
+     - 2.31
+     - 2.00 to 2.62
+     - GROUND
+   * - VDDL
+     - 21
+     - 9.03
+     - 8.72 to 9.34
+     - POWER
+   * - VDDH
+     - 25
+     - 10.71
+     - 10.40 to 11.02
+     - POWER
+
+3.3 Rows in a block
+~~~~~~~~~~~~~~~~~~~
+
+idulc cells abut side by side in rows of the site height, and idulc rows
+may abut above and below, because every rail lies inside its cell. A block
+places the idulc rows
+under the pads on the horizontal grid of section 3.1 and leaves one empty
+sg13g2_stdcell row between an idulc row and a row of standard cells, so
+that the standard-cell n-well keeps NW.b1 from the idulc n-well.
+
+The vertical grid differs from the 0.48 um vertical grid of sg13g2_stdcell.
+The GPIO slice therefore routes its standard-cell rows on the idulc vertical
+tracks, and the router reaches the standard-cell pins off-track. This keeps
+the same track phase at every pad.
+
+4 Stick Diagrams and the Compiler
+---------------------------------
+
+4.1 Stick format
+~~~~~~~~~~~~~~~~
+
+Each cell has two sources that are not generated, a schematic (section 5)
+and a stick diagram in ``cells/CELL/CELL.stick``. The stick compiler
+``idulc/stick.py`` turns the stick diagram into layout on the kit's layers
+with klayout.db. A stick file holds one statement a line, and ``#`` starts a
+comment. Every x is a vertical track and every y a horizontal track, both in
+um. A strip's width is in um on a 0.01 um grid. The statements are given
+below.
+
+.. list-table:: Stick statements
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Statement
+     - Meaning
+   * - ``cell NAME``
+     - The cell's name. It comes first and only once.
+   * - ``strip KIND BODY X Y W TOKEN ...``
+     - A diffusion strip of width W centred on track Y, with its first
+       column at X. KIND is lv_nmos, lv_pmos, hv_nmos or hv_pmos. BODY is
+       the n-well net of a PMOS strip and must be VSS for an NMOS strip.
+   * - ``tie KIND NET X0 X1 Y``
+     - A substrate or well tie with one contact a column. KIND is ptap,
+       ntap, hv_ptap or hv_ntap.
+   * - ``poly NET Y X0 X1``
+     - A poly bar on track Y that joins the gates of NET at columns X0 and
+       X1.
+   * - ``m1 NET Y X0 X1``
+     - A Metal1 strap on a horizontal track.
+   * - ``m2 NET X Y0 Y1``
+     - A Metal2 strap on a vertical track.
+   * - ``via1 NET X Y``
+     - A Via1 with its Metal1 and Metal2 landing pads.
+   * - ``rail NET X``
+     - A Via2 from Metal2 up to the supply rail of NET, which must be one of
+       the four supplies.
+   * - ``pin NET X Y0 Y1``
+     - A Metal2 strap that is the pin of NET.
+
+A strip's tokens alternate between diffusion columns and gate columns, one
+vertical track apart, and start and end on diffusion. A diffusion token is
+``NET``, ``NET>Y`` (its Metal1 reaches track Y) or ``~`` (no contact), and
+the end columns need a contact. A gate token is ``NET`` or ``NET@Y`` (a poly
+contact on track Y).
+
+The parser rejects a coordinate off its grid or outside the cell, an
+unknown statement or kind, a garbled line, and a second or missing cell
+statement. Each message names the file and line. The tests in
+``tests/test_stick.py`` cover these cases, including a column, a Metal1
+strap and a Metal2 strap off the grid. Because every strap and pin lies on a
+track by construction, a pin cannot be moved off the grid in a stick file.
+
+4.2 What the compiler derives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The compiler draws the devices, straps, vias and pins that the statements
+name, and derives the layers below from them.
+
+Wells
+   Each PMOS strip's active area is grown by the n-well enclosure of its
+   oxide, and each n-tap's active area by the n-well enclosure of a tie. The
+   well shapes of one net are merged into their bounding box, one NWell box
+   a net. Each box must stay the n-well margin inside the cell edge, and
+   boxes of different nets must keep the n-well space apart. The compiler
+   draws no nBuLay yet.
+
+pSD
+   Each PMOS strip's active area is grown by the pSD enclosure of its
+   oxide, and each p-tap's active area by the pSD enclosure of a tie. The
+   compiler draws no nSD.
+
+Thick oxide
+   The bounding box of all hv active areas, strips and ties alike, is grown
+   by the thick-oxide enclosure and drawn as ThickGateOx. If that box
+   touches any lv active area, the compile fails, so hv and lv devices lie
+   in separate regions of a cell.
+
+Rails
+   The four Metal3 supply rails of section 3.2 are drawn in every cell, with
+   their pin shapes and labels, whether or not a ``rail`` statement reaches
+   them. The cell's prBoundary is the site.
+
+The compiler also rejects two nets that touch on one layer, poly that
+crosses diffusion outside a gate, a poly contact too near its strip, a strip
+too narrow for a contact, and any shape outside the cell. The tests in
+``tests/test_stick.py`` plant touching nets, stray poly, a poly contact too
+near its strip, and the n-well margin, n-well space and thick-oxide faults
+above.
+
+4.3 Sizes and their kit rules
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every size the compiler draws comes from the kit rule that sets it. The
+rule table ``idulc/rules.py`` reads each value by rule name from the rule
+values of the kit's KLayout DRC deck, so that no number is typed twice. A
+rule that the table lacks, such as M2.c1, is read from the value that the
+kit's extra rule deck states in the rule's description. The tests in
+``tests/test_rules.py`` compare values with the kit's own and check that an
+unknown rule, a garbled name and a garbled rule file fail. The sizes and
+their rules are given below.
+
+.. list-table:: Compiler sizes and kit rules
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Size
+     - Kit rule
+   * - contact width and contact space
+     - Cnt.a, Cnt.b
+   * - active enclosure of a contact
+     - Cnt.c
+   * - poly enclosure of a poly contact
+     - Cnt.d
+   * - space from a poly contact to active
+     - Cnt.e
+   * - gate length of lv NMOS, lv PMOS, hv NMOS and hv PMOS
+     - Gat.a1, Gat.a2, Gat.a3, Gat.a4
+   * - poly endcap beyond active
+     - Gat.c
+   * - Metal1 endcap over a contact
+     - M1.c1
+   * - Via1 width
+     - V1.a
+   * - Metal1 enclosure of Via1, side and end
+     - V1.c, V1.c1
+   * - Metal2 enclosure of Via1, side and end
+     - M2.c, M2.c1
+   * - Via2 width
+     - V2.a
+   * - Metal2 enclosure of Via2, side and end
+     - V2.c, V2.c1
+   * - Metal2 landing length under a Via2, at least the minimum area
+     - M2.d
+   * - n-well enclosure of PMOS active, lv and hv
+     - NW.c, NW.c1
+   * - n-well enclosure of n-tap active, lv and hv
+     - NW.e, NW.e1
+   * - n-well space between nets
+     - NW.b1
+   * - pSD enclosure of lv PMOS active, the larger of two rules
+     - pSD.c, pSD.i
+   * - pSD enclosure of hv PMOS active, the larger of two rules
+     - pSD.c, pSD.i1
+   * - pSD enclosure of p-tap active
+     - pSD.c1
+   * - thick-oxide enclosure of hv active, the larger of two rules
+     - TGO.a, TGO.c
+
+5 Circuits
+----------
+
+5.1 Device families
+~~~~~~~~~~~~~~~~~~~
+
+The reference paper's dual-oxide step maps onto the kit's two MOS families,
+sg13_lv (thin oxide, L 0.13 um) and sg13_hv (thick oxide, L 0.45 um for
+NMOS and 0.40 um for PMOS). The schematics are Hdl21 modules in
+``cells/CELL/schematic.py`` and are not generated. A device that can see more than VDDL
+between any two of its terminals, in any mode, at any corner and while
+either supply is off, is sg13_hv. Every other device is sg13_lv at its
+minimum length, except the devices that the dual-oxide sweep moves to
+sg13_hv in idulc_universal_dox_1. The oxide rule check of section 7.2
+enforces this rule once it exists.
+
+Each subsection below follows the architecture, section 4, and states
+whether the cell is built.
+
+5.2 idulc_levelup_1
+~~~~~~~~~~~~~~~~~~~
+
+idulc_levelup_1 is built. It is the cross-coupled level-up of the reference
+paper, section 4.1. An lv inverter on VDDL makes AB, the complement of A.
+Two hv NMOS pull-downs, driven by A and AB, flip a cross-coupled pair of hv
+PMOS loads on VDDH at nodes X and XB. An hv inverter on VDDH drives Y from
+X, so that Y follows A with the VDDH swing. The pull-downs have only VDDL of
+gate drive against a thick-oxide threshold near 0.57 V (typical), so they
+are wide and the loads are narrow. That overdrive sets the lowest working
+VDDL, and only the forward-bias variant (section 5.6) moves it. VBB is
+carried as a pin and connects to no device.
+
+The devices and sizes of the schematic are given below.
+
+.. list-table:: Devices of idulc_levelup_1
+   :header-rows: 1
+   :widths: 18 16 12 12 42
+
+   * - Instance
+     - Type
+     - W (um)
+     - L (um)
+     - Connection
+   * - input_n
+     - sg13_lv_nmos
+     - 1.00
+     - 0.13
+     - drain AB, gate A, source VSS
+   * - input_p
+     - sg13_lv_pmos
+     - 2.00
+     - 0.13
+     - drain AB, gate A, source VDDL
+   * - pull_down_a
+     - sg13_hv_nmos
+     - 6.00
+     - 0.45
+     - drain X, gate A, source VSS
+   * - pull_down_ab
+     - sg13_hv_nmos
+     - 6.00
+     - 0.45
+     - drain XB, gate AB, source VSS
+   * - load_x
+     - sg13_hv_pmos
+     - 0.60
+     - 0.40
+     - drain X, gate XB, source VDDH
+   * - load_xb
+     - sg13_hv_pmos
+     - 0.60
+     - 0.40
+     - drain XB, gate X, source VDDH
+   * - output_n
+     - sg13_hv_nmos
+     - 2.00
+     - 0.45
+     - drain Y, gate X, source VSS
+   * - output_p
+     - sg13_hv_pmos
+     - 2.00
+     - 0.40
+     - drain Y, gate X, source VDDH
+
+Each NMOS body is VSS and each PMOS body is its source. The stick diagram
+draws each pull-down as two fingers of half the width. The NMOS row is
+centred on y 3.15 um and the PMOS row on y 8.19 um, and the devices take the
+left part of the site. The pins A and Y are Metal2 straps on the vertical
+tracks at x 2.75 um and x 12.75 um.
+
+With VDDL off, the latch state of idulc_levelup_1 is not defined. A
+pad-side output that must hold a value while the core is off therefore goes
+through the isolation clamp (section 5.9).
+
+The layout passes signoff's drc, abutment, lvs, pex, lef and original checks
+in ``signoff run signoff/central.toml``. The cell has no Liberty, Verilog,
+datasheet or bench yet, so none of its specification rows is measured.
+These come with the characterisation issue of idulc_levelup_1.
+
+5.3 idulc_leveldown_1
+~~~~~~~~~~~~~~~~~~~~~
+
+idulc_leveldown_1 is not built. It is the differential-input converter of
+the reference paper, section 4.1. An hv inverter on VDDH makes the
+complement of A. Two hv NMOS, driven by A and its complement, flip a
+cross-coupled pair of PMOS loads on VDDL, and an inverter on VDDL drives Y.
+The inputs see VDDH, so both input NMOS are hv, and the devices on the VDDL
+side may be lv.
+
+5.4 idulc_universal_1
+~~~~~~~~~~~~~~~~~~~~~
+
+idulc_universal_1 is not built. It is built on the area-optimal topology of
+the reference paper, section 4.2. A transmission-gate switch sits ahead of
+each converter, and the cell has two outputs, YH for up-conversion and YL
+for down-conversion. Each converter has its own input, AL on the core side
+and AH on the pad side, because one pin cannot carry two swings in Liberty
+or in the sign-off benches. In a GPIO bit, AL comes from the core, YH drives
+the pad, AH reads the pad and YL returns to the core.
+
+The select code is given in the table below.
+
+.. list-table:: Select code of the universal converters
+   :header-rows: 1
+   :widths: 10 10 16 32 32
+
+   * - S1
+     - S0
+     - Mode
+     - YH
+     - YL
+   * - 0
+     - 0
+     - block
+     - released
+     - 0
+   * - 0
+     - 1
+     - down
+     - released
+     - AH on VDDL
+   * - 1
+     - 0
+     - up
+     - AL on VDDH
+     - 0
+   * - 1
+     - 1
+     - block
+     - released
+     - 0
+
+YH is a three-state output and is driven only in up mode, so that the pad
+can be driven from outside in the other modes. A select decoder on VDDL
+makes the up and down enables, and a small cross-coupled level-up of each
+enable drives the gates on the VDDH side.
+
+The up switch passes only AL, so it is lv, and the core-side up enable
+switches it. The down switch passes AH, so it is hv, and its PMOS gate is
+driven to VDDH when it is off. The input of a converter whose switch is off
+is held low by an NMOS driven from that switch's own control, so that the
+switch opens and the hold closes together and the input is never shorted to
+VSS. No path connects AH to an lv device.
+
+The rules below come from the second review of the plan and are
+requirements of the cell. In them an output is low when it is below 5 % of
+its own supply. YH is released when, pulled through 100 kOhm to either
+rail, it stays within the same share of that rail.
+
+VDDL lost in up mode (case 1)
+   The YH enable is forced to the disabled state whenever VDDL is off,
+   whatever its earlier state. A sizing skew that settles the enable's
+   latch only when VDDL starts from 0 V is not enough. The power-up bench
+   ramps VDDL down from up mode as well as up from 0 V, with VDDH up and YH
+   pulled to each rail in turn, and YH must be released in every case.
+
+VDDH off (case 4)
+   YL is gated by the core-side down enable in a gate powered from VDDL.
+   With VDDL up and VDDH off, YL is low in block and up modes.
+
+Mode rows (case 5)
+   The mode rows are split by mode. In block mode, YH is released and YL
+   is low, with AL and AH at either level. In down mode, YH is released and
+   YL follows AH. In up mode, YL is low with AH at either level.
+
+The architecture, section 4.3, still describes only the settling of the
+enable from 0 V and a bench that ramps VDDL up. The rules above replace
+that part.
+
+5.5 idulc_universal_dox_1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+idulc_universal_dox_1 is not built. It has the topology of
+idulc_universal_1 and the sizes and oxides that the dual-oxide sweep chooses
+(the architecture, section 7.2). Every requirement of section 5.4 applies to
+it, and the specification holds the same rows for it.
+
+5.6 idulc_levelup_fbb_1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+idulc_levelup_fbb_1 is not built. It is idulc_levelup_1 with both hv input
+NMOS in one isolated p-well. The well lies over nBuLay inside an n-well
+ring on VDDH and has exactly one tie, to the VBB pin. A forward bias on VBB
+lowers the threshold of the weak pull-downs. The junction-safe limit of VBB
+comes from the body-bias study (the architecture, section 7.3) and is
+printed in the cell's datasheet. With VBB at 0 V, the cell behaves as
+idulc_levelup_1.
+
+5.7 idulc_levelup_4
+~~~~~~~~~~~~~~~~~~~
+
+idulc_levelup_4 is not built. It has the converter core of idulc_levelup_1
+and an output inverter four times as wide. It is the pad driver of the GPIO
+slice.
+
+5.8 idulc_leveldown_4
+~~~~~~~~~~~~~~~~~~~~~
+
+idulc_leveldown_4 is not built. It has the converter core of
+idulc_leveldown_1 and an output inverter four times as wide, because its
+output crosses the interface rows into the flip-flop rows and a long
+core-side net needs the stronger edge.
+
+5.9 idulc_isoclamp_1
+~~~~~~~~~~~~~~~~~~~~
+
+idulc_isoclamp_1 is not built. It holds a pad-side output at 0 while the
+core may be off. It is an hv AND of A with the complement of ISO, on VDDH.
+ISO comes from the always-on VDDH domain, so the clamp works with VDDL at
+0 V.
+
+The rule below comes from the second review of the plan, case 2, and is a
+requirement of the GPIO slice. The clamp's ISO comes from a block pin in the
+VDDH domain that is valid without VDDL. It does not come from a VDDL
+flip-flop through idulc_levelup_1, whose latch state is not defined with
+VDDL off. A slice bench with VDDH up and VDDL off checks that pad 3 stays at
+0. The architecture, section 8, still takes ISO from a configuration
+flip-flop through idulc_levelup_1, and this rule replaces that part.
+
+5.10 idulc_biastap
+~~~~~~~~~~~~~~~~~~
+
+idulc_biastap is not built. It brings VBB into the row. It has a VBB pin on
+Metal2 for the router, its ties, and an MOS decoupling capacitor from VBB to
+VSS. VBB is decoupled to VSS and not to VDDL, because a weakly driven bias
+would otherwise follow VDDL noise toward the junction limit. The schematic
+holds these devices and ties, so LVS compares the cell with it. A bench
+stands in for the logic check.
+
+5.11 idulc_fill
+~~~~~~~~~~~~~~~
+
+idulc_fill is not built. It carries the four supply tracks and the wells
+across an empty pad position and contains no device. A bench stands in for
+the logic check.
+
+6 Views
+-------
+
+Every view other than the schematic and the stick diagram is generated, and
+``make`` writes it into ``build/``. ``make`` also refreshes the committed
+views in ``lef/`` and ``cdl/``, and signoff's rebuilt check compares the
+committed views with the ones just built. The views of each cell and where
+they are generated are given below.
+
+.. list-table:: Views of a cell
+   :header-rows: 1
+   :widths: 18 22 36 24
+
+   * - View
+     - Source
+     - Generator
+     - State
+   * - Schematic (CDL)
+     - Hdl21 module
+     - ``idulc/cdl.py`` in the Hdl21 environment ``.venv/hdl21``, because
+       the CDL netlister of vlsirtools 7.0.0 raises NotImplementedError. It
+       writes the kit's CDL form with a ``*.PININFO`` line.
+     - Written for idulc_levelup_1 and committed in ``cdl/``.
+   * - Layout (GDS)
+     - stick diagram
+     - the stick compiler ``idulc/stick.py`` (section 4)
+     - Written for idulc_levelup_1 into ``build/gds/``. It is not
+       committed.
+   * - LEF
+     - layout and CDL
+     - ``idulc/lef.py``, from the pin, label and metal shapes of the GDS
+       and the pin directions of the CDL. It also writes the site LEF
+       ``idulc_site.lef`` from the invariant table.
+     - Written for idulc_levelup_1 and the site, committed in ``lef/``.
+   * - Extracted netlist
+     - layout
+     - ``signoff extract`` and signoff's pex check
+     - Written into ``build/signoff/``. It is not committed.
+   * - Liberty, one file a corner
+     - extracted netlist
+     - the project's characteriser on ngspice
+     - Not written yet.
+   * - Verilog
+     - Liberty
+     - the project's model writer
+     - Not written yet.
+   * - Datasheet
+     - characterisation results
+     - the project's datasheet writer
+     - Not written yet.
+
+The tests in ``tests/test_cdl.py`` and ``tests/test_lef.py`` check both
+writers on a test inverter and check that a wrong port list, a missing
+``*.PININFO`` line, an unknown pin direction, a pin without a shape and a
+missing input fail.
+
+7 Own Checks
+------------
+
+The project writes two checks that signoff does not make. Each is product
+code with short tests.
+
+7.1 Pin access
+~~~~~~~~~~~~~~
+
+The pin-access check is built in ``idulc/pinaccess.py`` and runs as
+``python3 -m idulc.pinaccess FILE.lef ...``. For every signal pin of every
+LEF file given, it checks that each rectangle of the pin lies on Metal1 or
+Metal2 and is centred on a track of its layer's direction. It also checks
+that the pin holds at least two grid points where a Via1 with the kit's
+enclosure on that metal fits wholly inside the pin. The grid and the number
+of access points come from the invariant table, and the via and its
+enclosures from the kit rules V1.a, V1.c, V1.c1, M2.c and M2.c1.
+
+Power and ground pins are not judged. A file without a MACRO is accepted
+only when it defines a SITE. A MACRO without a signal pin is a finding, and
+a run that judges no signal pin fails. The check exits with 0 when signal
+pins were judged and all passed, with 1 on any finding, and with 2 on an
+unreadable input.
+
+``make test`` runs the check on every LEF just built. On the LEF of
+idulc_levelup_1 it judges the two signal pins, A and Y, and reports no
+finding. The tests in ``tests/test_pinaccess.py`` hold cases just past each
+limit, such as a pin 0.005 um off its track, a pin with one access point
+against one with two, and a pin a hair too narrow against one exactly wide
+enough. They also check that only the bad one of two pins is reported in
+either order and that garbled inputs fail with the file and line. The
+routing of the GPIO slice without violation will confirm the check in a
+block.
+
+7.2 Oxide rule check
+~~~~~~~~~~~~~~~~~~~~
+
+The oxide rule check is not written yet. For every schematic and extracted
+netlist, it will bound the highest voltage that each net can reach from the
+supplies and ports, through any channel, and through an NMOS at most to its
+gate's bound less the lowest threshold. Any sg13_lv device with a terminal
+pair whose bound exceeds VDDL at the fast corner fails. A port's domain
+comes from the cell table of section 1, and every input has exactly one
+domain. The characterisation issue of idulc_levelup_1 adds the check and
+its fault, one sg13_hv device of idulc_levelup_1 turned into sg13_lv.
+
+8 Sign-off
+----------
+
+8.1 Configurations
+~~~~~~~~~~~~~~~~~~
+
+signoff is the sign-off of the library. It is installed on the machine and
+is not part of this repository. The project configures it in the files
+below.
+
+.. list-table:: Sign-off configurations
+   :header-rows: 1
+   :widths: 34 66
+
+   * - File
+     - Contents
+   * - ``signoff/central.toml``
+     - The central cells as they are built, now idulc_levelup_1 alone, with
+       paths into ``build/`` and the committed views to compare. The central
+       block of the three central cells joins it when it is placed and
+       routed.
+   * - ``signoff/idulc.toml``
+     - The other seven cells and the GPIO slice. It is not written yet.
+   * - ``signoff/idulc.limits.toml``
+     - The specification, included by both configurations. It holds the
+       kind, the kit, the three corners and every specification row.
+
+``make test`` runs ``signoff run signoff/central.toml`` on what it has just
+built. signoff's drc check does not run antenna rules, and runs density
+rules only on cells marked for them.
+
+8.2 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each specification row reads one figure of one bench, named
+``BENCH.FIGURE``, such as ``levelup_1_transient.rise_ps``. A bench is named
+after its cell without the ``idulc_`` prefix, or after the slice, and after
+what it runs, such as ``transient``, ``lowest_vddl``, ``modes`` or ``power_up``. A row is named
+after the cell and the figure, with a suffix where it needs one. The suffix
+``_typ``, ``_slow`` or ``_fast`` marks a row that holds at one named corner
+only. The suffix ``_worst`` marks a row at the worst supply case of section
+2.3, judged at the slow corner over VDDH and temperature. The suffix
+``_goal`` marks a stretch row. A row without a corner suffix holds at every
+named corner. The benches will run on the extracted netlists. The rows are
+grouped below.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Rows
+     - Cells
+     - Limit
+   * - ``CELL_swing_low``, ``CELL_swing_high`` (YH and YL rows for the
+       universal converters)
+     - every converter and the clamp
+     - At 1 pF, the output is low at most 5 % and high at least 95 % of its
+       own supply.
+   * - the same swing rows with ``_worst`` (YH rows for the universal
+       converters)
+     - the up-converting cells
+     - as the swing rows
+   * - ``levelup_1_rise_*``, ``levelup_1_fall_*`` at 45 fF
+     - idulc_levelup_1
+     - at most 740 ps typical, 1490 ps slow, 490 ps fast and 1800 ps at
+       the worst supply case
+   * - ``levelup_1_power_*`` at 45 fF and 100 MHz
+     - idulc_levelup_1
+     - at most 110 uW typical, 98 uW slow and 130 uW fast
+   * - ``CELL_lowest_vddl`` and ``CELL_lowest_vddl_worst``
+     - the up-converting cells
+     - at most 1.00 V
+   * - ``leveldown_1_rise_*``, ``leveldown_1_fall_*`` at 45 fF
+     - idulc_leveldown_1
+     - at most 420 ps typical, 680 ps slow and 260 ps fast
+   * - ``CELL_block_yh_low``, ``CELL_block_yh_high``, ``CELL_block_yl``,
+       ``CELL_down_yh_low``, ``CELL_down_yh_high``, ``CELL_down_yl_low``,
+       ``CELL_down_yl_high``, ``CELL_up_yl``
+     - both universal converters
+     - the mode rules of section 5.4
+   * - ``CELL_vddl_off_yh_low``, ``CELL_vddl_off_yh_high``,
+       ``CELL_vddh_off_yl``
+     - both universal converters
+     - the supply rules of section 5.4
+   * - ``isoclamp_1_vddl_off_iso``
+     - idulc_isoclamp_1
+     - With VDDL off, VDDH up and ISO high, Y is low.
+   * - ``slice_vddl_off_pad3``
+     - the GPIO slice
+     - With VDDH up and VDDL off, pad 3 is low.
+   * - rows ending in ``_goal``
+     - idulc_levelup_1 and the lowest VDDL of the up-converting cells
+     - Half the kit level-up's delay and internal power, and a lowest VDDL
+       of 0.90 V. These rows gate nothing.
+
+Delays are measured from 50 % of the input's own swing to 50 % of the
+output's own swing. Power is the average of all supplies over whole
+periods of a square wave on the data input at 50 % duty. The level-up
+limits are the slower edge of the kit's sg13g2_LevelUp at the same corner
+and load, rounded up, and its power rounded up. The level-down limits are
+the slower edge of the kit's sg13g2_LevelDown core without its protection.
+
+No bench exists yet, so every row stands unmeasured and is on the pending
+list.
+
+8.3 Verdict and pending list
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list ``signoff/pending``, which CI
+prints. The pending list holds every open item of the library, and the
+library is not released while the list holds a row.
+
+A pending row is keyed by the configuration's name, the check and the item,
+such as ``central:spec:levelup_1_rise_typ`` or ``central:liberty``. Rows
+keyed ``plan:`` are the project's own and name the parts of the
+architecture that are not built yet, such as ``plan:cell:idulc_fill``,
+``plan:check:oxide`` or ``plan:fault:pin_off_grid``. A row whose reason
+starts with ``tool:`` marks a fault of signoff itself, with the smallest
+own check standing in.
+
+``signoff run signoff/central.toml`` now ends with SIGNOFF OPEN. Its drc,
+abutment, lvs, pex, lef, original and rebuilt checks pass on
+idulc_levelup_1. Its routed, logic, liberty, arcs and spec checks are open,
+and each failing item stands on the pending list.

@@ -1,0 +1,514 @@
+# ----------------------------------------------------------------------------
+# stick.py  Stick diagrams compiled to SG13G2 layout
+# ----------------------------------------------------------------------------
+"""The stick format and compiler of the architecture, section 5.1.
+
+A stick file describes one cell on the invariant grid, one statement a line.
+Every x is a vertical track (Metal2 direction) and every y a horizontal track
+(Metal1 direction), both in um. Sizes that are not positions (a strip's width)
+are in um on the 0.01 um grid.
+
+    cell   NAME
+    strip  KIND BODY X Y W TOKEN ...   diffusion strip, first column at X, centred on Y
+    tie    KIND NET X0 X1 Y            substrate or well tie, one contact a column
+    poly   NET Y X0 X1                 poly bar joining the gates of NET
+    m1     NET Y X0 X1                 Metal1 strap on a horizontal track
+    m2     NET X Y0 Y1                 Metal2 strap on a vertical track
+    via1   NET X Y                     Via1 with its landing pads
+    rail   NET X                       Via2 from Metal2 up to the supply track of NET
+    pin    NET X Y0 Y1                 Metal2 strap that is the pin of NET
+
+Strip kinds are lv_nmos, lv_pmos, hv_nmos and hv_pmos; tie kinds are ptap,
+ntap, hv_ptap and hv_ntap. A strip's tokens alternate between diffusion
+columns and gate columns, one column (0.50 um) apart, starting and ending on
+diffusion. A diffusion token is NET, NET>Y (its Metal1 reaches the track at Y)
+or ~ (no contact). A gate token is NET or NET@Y (a poly contact at Y).
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+import klayout.db as db
+
+from idulc import invariants
+from idulc.layers import LABEL, PIN, number
+from idulc.rules import rule
+
+
+class StickError(Exception):
+    """A stick file that cannot be compiled; the message names file and line."""
+
+
+# ----------------------------------------------------------------------------
+# Format
+# ----------------------------------------------------------------------------
+
+NET_NAME    = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+STRIP_KINDS = {"lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos"}
+TIE_KINDS   = {"ptap", "ntap", "hv_ptap", "hv_ntap"}
+SIZE_GRID   = Decimal("0.01")
+DBU         = Decimal("0.001")
+
+STATEMENTS = {
+    "cell":  ["name"],
+    "strip": ["kind", "body", "x", "y", "w", "tokens"],
+    "tie":   ["kind", "net", "x0", "x1", "y"],
+    "poly":  ["net", "y", "x0", "x1"],
+    "m1":    ["net", "y", "x0", "x1"],
+    "m2":    ["net", "x", "y0", "y1"],
+    "via1":  ["net", "x", "y"],
+    "rail":  ["net", "x"],
+    "pin":   ["net", "x", "y0", "y1"],
+}
+
+
+@dataclass
+class Statement:
+    keyword: str
+    line: int
+    fields: dict
+
+
+@dataclass
+class Stick:
+    name: str
+    source: str
+    statements: list = field(default_factory=list)
+
+    def of(self, keyword):
+        return [statement for statement in self.statements if statement.keyword == keyword]
+
+
+def _number(text, where):
+    try:
+        value = Decimal(text)
+    except InvalidOperation:
+        raise StickError(f"{where}: {text!r} is not a number") from None
+    if not value.is_finite():
+        raise StickError(f"{where}: {text!r} is not a number")
+    return value
+
+
+def _column(text, where, table):
+    value = _number(text, where)
+    if not invariants.on_vertical_track(value):
+        raise StickError(f"{where}: x {text} is off the vertical grid "
+                         f"({invariants.VERTICAL_PITCH} um from {invariants.VERTICAL_OFFSET})")
+    if not 0 < value < table.pitch:
+        raise StickError(f"{where}: x {text} is outside the cell")
+    return value
+
+
+def _track(text, where, table):
+    value = _number(text, where)
+    if not invariants.on_horizontal_track(value):
+        raise StickError(f"{where}: y {text} is off the horizontal grid "
+                         f"({invariants.HORIZONTAL_PITCH} um from {invariants.HORIZONTAL_OFFSET})")
+    if not 0 < value < table.height:
+        raise StickError(f"{where}: y {text} is outside the cell")
+    return value
+
+
+def _net(text, where):
+    if not NET_NAME.match(text):
+        raise StickError(f"{where}: {text!r} is not a net name")
+    return text
+
+
+def _token(text, where, table, gate):
+    if text == "~":
+        if gate:
+            raise StickError(f"{where}: a gate column needs a net, not ~")
+        return {"net": None, "to": None}
+    mark = "@" if gate else ">"
+    other = ">" if gate else "@"
+    if other in text:
+        raise StickError(f"{where}: {text!r} uses {other} in a {'gate' if gate else 'diffusion'} column")
+    net, _, reach = text.partition(mark)
+    return {"net": _net(net, where), "to": _track(reach, where, table) if reach else None}
+
+
+def parse(text, source="<stick>", table=invariants.TABLE):
+    """Read a stick file's TEXT into a Stick, or raise StickError naming the line."""
+    stick = None
+    for line_number, raw in enumerate(text.splitlines(), 1):
+        where = f"{source}:{line_number}"
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        keyword, values = words[0], words[1:]
+        if keyword not in STATEMENTS:
+            raise StickError(f"{where}: unknown statement {keyword!r}")
+        names = STATEMENTS[keyword]
+        fixed = [name for name in names if name != "tokens"]
+        if ("tokens" in names and len(values) < len(fixed) + 3) or ("tokens" not in names and len(values) != len(fixed)):
+            raise StickError(f"{where}: {keyword} takes {' '.join(names)}")
+        fields = dict(zip(fixed, values))
+        if keyword == "cell":
+            if stick is not None:
+                raise StickError(f"{where}: a second cell statement")
+            stick = Stick(_net(fields["name"], where), source)
+            continue
+        if stick is None:
+            raise StickError(f"{where}: {keyword} before the cell statement")
+        stick.statements.append(Statement(keyword, line_number, _fields(keyword, fields, values[len(fixed):], where, table)))
+    if stick is None:
+        raise StickError(f"{source}: no cell statement")
+    return stick
+
+
+def _fields(keyword, fields, tokens, where, table):
+    parsed = {}
+    for name, value in fields.items():
+        if name in ("x", "x0", "x1"):
+            parsed[name] = _column(value, where, table)
+        elif name in ("y", "y0", "y1"):
+            parsed[name] = _track(value, where, table)
+        elif name in ("net", "body"):
+            parsed[name] = _net(value, where)
+        elif name == "w":
+            width = _number(value, where)
+            if width <= 0 or width % SIZE_GRID:
+                raise StickError(f"{where}: width {value} is not a positive multiple of {SIZE_GRID} um")
+            parsed[name] = width
+        else:
+            parsed[name] = value
+    if keyword == "strip":
+        if parsed["kind"] not in STRIP_KINDS:
+            raise StickError(f"{where}: unknown strip kind {parsed['kind']!r}")
+        if len(tokens) % 2 == 0:
+            raise StickError(f"{where}: a strip starts and ends on diffusion, so it has an odd number of columns")
+        parsed["tokens"] = [_token(token, where, table, index % 2 == 1) for index, token in enumerate(tokens)]
+        if parsed["tokens"][0]["net"] is None or parsed["tokens"][-1]["net"] is None:
+            raise StickError(f"{where}: a strip's end columns need a contact")
+    if keyword == "tie" and parsed["kind"] not in TIE_KINDS:
+        raise StickError(f"{where}: unknown tie kind {parsed['kind']!r}")
+    for low, high in (("x0", "x1"), ("y0", "y1")):
+        if low in parsed and parsed[low] >= parsed[high]:
+            raise StickError(f"{where}: {low} must be below {high}")
+    if keyword == "rail" and parsed["net"] not in invariants.SUPPLY_TRACKS:
+        raise StickError(f"{where}: {parsed['net']} has no supply track")
+    return parsed
+
+
+# ----------------------------------------------------------------------------
+# Rule-derived dimensions
+# ----------------------------------------------------------------------------
+
+class Dimensions:
+    """Every size the compiler draws, each from the kit rule that sets it."""
+
+    def __init__(self):
+        self.contact        = rule("Cnt.a")
+        self.contact_space  = rule("Cnt.b")
+        self.contact_pitch  = self.contact + self.contact_space
+        self.active_contact = rule("Cnt.c")
+        self.poly_contact   = rule("Cnt.d")
+        self.contact_to_active = rule("Cnt.e")
+        self.endcap         = rule("Gat.c")
+        self.gate = {"lv_nmos": rule("Gat.a1"), "lv_pmos": rule("Gat.a2"),
+                     "hv_nmos": rule("Gat.a3"), "hv_pmos": rule("Gat.a4")}
+        self.metal1_endcap  = rule("M1.c1")
+        self.via1           = rule("V1.a")
+        self.via1_metal1    = rule("V1.c")
+        self.via1_endcap1   = rule("V1.c1")
+        self.via1_metal2    = rule("M2.c")
+        self.via1_endcap2   = rule("M2.c1")
+        self.via2           = rule("V2.a")
+        self.via2_metal2    = rule("V2.c")
+        self.via2_endcap2   = rule("V2.c1")
+        self.metal2_area    = rule("M2.d")
+        self.well_p   = {"lv": rule("NW.c"), "hv": rule("NW.c1")}
+        self.well_tie = {"lv": rule("NW.e"), "hv": rule("NW.e1")}
+        self.well_space     = rule("NW.b1")
+        self.select_p = {"lv": max(rule("pSD.c"), rule("pSD.i")), "hv": max(rule("pSD.c"), rule("pSD.i1"))}
+        self.select_tie     = rule("pSD.c1")
+        self.thick_oxide    = max(rule("TGO.a"), rule("TGO.c"))
+
+        self.strap1         = self.via1 + 2 * self.via1_metal1
+        self.strap1_end     = self.via1 / 2 + self.via1_endcap1
+        self.strap2         = self.via1 + 2 * self.via1_metal2
+        self.strap2_end     = self.via1 / 2 + self.via1_endcap2
+        self.contact_reach  = self.contact / 2 + self.active_contact
+        self.pad_half       = self.contact / 2 + self.poly_contact
+        stack = max(self.via2 / 2 + self.via2_endcap2, self.metal2_area / (2 * self.strap2))
+        self.stack_half     = (stack / SIZE_GRID).to_integral_value(rounding="ROUND_CEILING") * SIZE_GRID
+
+
+# ----------------------------------------------------------------------------
+# Compiler
+# ----------------------------------------------------------------------------
+
+def _box(x0, y0, x1, y1):
+    return db.Box(int(x0 / DBU), int(y0 / DBU), int(x1 / DBU), int(y1 / DBU))
+
+
+def _centred(x, y, half_x, half_y):
+    return _box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+class Compiler:
+    """Turns one Stick into one klayout.db cell."""
+
+    def __init__(self, stick, table=invariants.TABLE):
+        self.stick, self.table, self.size = stick, table, Dimensions()
+        self.nets = {}
+        self.plain = {}
+        self.gates = db.Region()
+        self.lv_active, self.hv_active = db.Region(), db.Region()
+        self.wells = {}
+        self.gate_columns = {}
+
+    # Shape stores
+    def net(self, layer, net, shape):
+        self.nets.setdefault(layer, {}).setdefault(net, db.Region()).insert(shape)
+
+    def put(self, layer, shape):
+        self.plain.setdefault(layer, db.Region()).insert(shape)
+
+    def where(self, statement):
+        return f"{self.stick.source}:{statement.line}"
+
+    # Statements
+    def strip(self, statement):
+        fields, size = statement.fields, self.size
+        kind, tokens = fields["kind"], fields["tokens"]
+        oxide, polarity = kind.split("_")
+        half = fields["w"] / 2
+        bottom, top = fields["y"] - half, fields["y"] + half
+        if fields["w"] < size.contact + 2 * size.active_contact:
+            raise StickError(f"{self.where(statement)}: width {fields['w']} holds no contact")
+        xs = [fields["x"] + invariants.VERTICAL_PITCH * index for index in range(len(tokens))]
+        if xs[-1] >= self.table.pitch:
+            raise StickError(f"{self.where(statement)}: the strip runs past the cell's right edge")
+        active = _box(xs[0] - size.contact_reach, bottom, xs[-1] + size.contact_reach, top)
+        self.put("Activ", active)
+        (self.hv_active if oxide == "hv" else self.lv_active).insert(active)
+        if polarity == "pmos":
+            self.put("pSD", db.Region(active).sized(int(size.select_p[oxide] / DBU)))
+            self.well(fields["body"], db.Region(active).sized(int(size.well_p[oxide] / DBU)))
+        elif fields["body"] != "VSS":
+            raise StickError(f"{self.where(statement)}: an NMOS body is the substrate, VSS")
+
+        count = int((fields["w"] - 2 * size.active_contact + size.contact_space) // size.contact_pitch)
+        span = (count - 1) * size.contact_pitch
+        for index, (x, token) in enumerate(zip(xs, tokens)):
+            if index % 2:
+                self.gate(statement, kind, x, bottom, top, token)
+                continue
+            if token["net"] is None:
+                continue
+            for step in range(count):
+                y = fields["y"] - span / 2 + step * size.contact_pitch
+                self.put("Cont", _centred(x, y, size.contact / 2, size.contact / 2))
+            low = fields["y"] - span / 2 - size.contact / 2 - size.metal1_endcap
+            high = fields["y"] + span / 2 + size.contact / 2 + size.metal1_endcap
+            self.net("Metal1", token["net"], _box(x - size.contact / 2, low, x + size.contact / 2, high))
+            if token["to"] is not None:
+                reach = token["to"]
+                self.net("Metal1", token["net"], _box(x - size.contact / 2, min(reach - size.strap1 / 2, low),
+                                                      x + size.contact / 2, max(reach + size.strap1 / 2, high)))
+
+    def gate(self, statement, kind, x, bottom, top, token):
+        size = self.size
+        half = size.gate[kind] / 2
+        self.gates.insert(_box(x - half, bottom, x + half, top))
+        low, high = bottom - size.endcap, top + size.endcap
+        if token["to"] is not None:
+            pad_y = token["to"]
+            if bottom - size.contact_to_active - size.contact / 2 < pad_y < top + size.contact_to_active + size.contact / 2:
+                raise StickError(f"{self.where(statement)}: the poly contact at y {pad_y} is within Cnt.e of the strip")
+            pad_x = max(half, size.pad_half)
+            self.net("GatPoly", token["net"], _centred(x, pad_y, pad_x, size.pad_half))
+            self.put("Cont", _centred(x, pad_y, size.contact / 2, size.contact / 2))
+            self.net("Metal1", token["net"], _centred(x, pad_y, size.contact / 2 + size.metal1_endcap, size.strap1 / 2))
+            low, high = min(low, pad_y - size.pad_half), max(high, pad_y + size.pad_half)
+        self.net("GatPoly", token["net"], _box(x - half, low, x + half, high))
+        self.gate_columns.setdefault((token["net"], x), []).append((half, low, high))
+
+    def tie(self, statement):
+        fields, size = statement.fields, self.size
+        kind, y = fields["kind"], fields["y"]
+        oxide = "hv" if kind.startswith("hv_") else "lv"
+        active = _box(fields["x0"] - size.contact_reach, y - size.contact_reach,
+                      fields["x1"] + size.contact_reach, y + size.contact_reach)
+        self.put("Activ", active)
+        (self.hv_active if oxide == "hv" else self.lv_active).insert(active)
+        x = fields["x0"]
+        while x <= fields["x1"]:
+            self.put("Cont", _centred(x, y, size.contact / 2, size.contact / 2))
+            x += invariants.VERTICAL_PITCH
+        self.strap("Metal1", fields["net"], fields["x0"], y, fields["x1"], y)
+        if kind.endswith("ptap"):
+            self.put("pSD", db.Region(active).sized(int(size.select_tie / DBU)))
+        else:
+            self.well(fields["net"], db.Region(active).sized(int(size.well_tie[oxide] / DBU)))
+
+    def poly(self, statement):
+        fields = statement.fields
+        ends = [self.gate_columns.get((fields["net"], x)) for x in (fields["x0"], fields["x1"])]
+        if not all(ends):
+            raise StickError(f"{self.where(statement)}: the poly bar of {fields['net']} does not end on its gates")
+        half_x = max(half for half, _, _ in ends[0] + ends[1])
+        self.net("GatPoly", fields["net"], _box(fields["x0"] - half_x, fields["y"] - self.size.pad_half,
+                                                 fields["x1"] + half_x, fields["y"] + self.size.pad_half))
+        for (net, x), spans in self.gate_columns.items():
+            if net == fields["net"] and fields["x0"] <= x <= fields["x1"]:
+                for half, low, high in spans:
+                    self.net("GatPoly", net, _box(x - half, min(low, fields["y"]), x + half, max(high, fields["y"])))
+
+    def strap(self, layer, net, x0, y0, x1, y1):
+        size = self.size
+        if layer == "Metal1":
+            self.net(layer, net, _box(x0 - size.strap1_end, y0 - size.strap1 / 2, x1 + size.strap1_end, y1 + size.strap1 / 2))
+        else:
+            self.net(layer, net, _box(x0 - size.strap2 / 2, y0 - size.strap2_end, x1 + size.strap2 / 2, y1 + size.strap2_end))
+
+    def via1(self, net, x, y):
+        size = self.size
+        self.put("Via1", _centred(x, y, size.via1 / 2, size.via1 / 2))
+        self.net("Metal1", net, _centred(x, y, size.strap1_end, size.strap1 / 2))
+        self.net("Metal2", net, _centred(x, y, size.strap2 / 2, size.strap2_end))
+
+    def rail(self, net, x):
+        size = self.size
+        y = self.table.supply_y(net)
+        self.put("Via2", _centred(x, y, size.via2 / 2, size.via2 / 2))
+        self.net("Metal2", net, _centred(x, y, size.via2 / 2 + size.via2_metal2, size.stack_half))
+
+    def well(self, net, region):
+        self.wells.setdefault(net, db.Region()).insert(region)
+
+    # Whole cell
+    def run(self):
+        for statement in self.stick.of("strip"):
+            self.strip(statement)
+        for statement in self.stick.of("tie"):
+            self.tie(statement)
+        for statement in self.stick.of("poly"):
+            self.poly(statement)
+        for statement in self.stick.statements:
+            fields = statement.fields
+            if statement.keyword == "m1":
+                self.strap("Metal1", fields["net"], fields["x0"], fields["y"], fields["x1"], fields["y"])
+            elif statement.keyword in ("m2", "pin"):
+                self.strap("Metal2", fields["net"], fields["x"], fields["y0"], fields["x"], fields["y1"])
+            elif statement.keyword == "via1":
+                self.via1(fields["net"], fields["x"], fields["y"])
+            elif statement.keyword == "rail":
+                self.rail(fields["net"], fields["x"])
+        self.derived()
+        self.validate()
+        return self.draw()
+
+    def derived(self):
+        size, table = self.size, self.table
+        margin = int(invariants.NWELL_MARGIN / DBU)
+        inner = _box(0, 0, table.pitch, table.height).enlarged(-margin, -margin)
+        boxes = {net: region.bbox() for net, region in self.wells.items()}
+        for net, box in boxes.items():
+            if not (inner.contains(box.p1) and inner.contains(box.p2)):
+                raise StickError(f"{self.stick.source}: the n-well of {net} comes within "
+                                 f"{invariants.NWELL_MARGIN:.2f} um of the cell edge")
+            self.put("NWell", box)
+        space = int(size.well_space / DBU)
+        nets = sorted(boxes)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                one, two = boxes[first], boxes[second]
+                dx = max(0, two.left - one.right, one.left - two.right)
+                dy = max(0, two.bottom - one.top, one.bottom - two.top)
+                if dx * dx + dy * dy < space * space:
+                    raise StickError(f"{self.stick.source}: the n-wells of {first} and {second} are closer than NW.b1")
+        if not self.hv_active.is_empty():
+            grow = int(size.thick_oxide / DBU)
+            oxide = self.hv_active.bbox().enlarged(grow, grow)
+            if not db.Region(oxide).interacting(self.lv_active).is_empty():
+                raise StickError(f"{self.stick.source}: the thick oxide around the hv devices covers an lv device")
+            self.put("ThickGateOx", oxide)
+        for net in invariants.SUPPLY_TRACKS:
+            y = table.supply_y(net)
+            self.net(invariants.SUPPLY_LAYER, net, _box(0, y - invariants.SUPPLY_WIDTH / 2, table.pitch, y + invariants.SUPPLY_WIDTH / 2))
+
+    def validate(self):
+        source = self.stick.source
+        for layer, nets in self.nets.items():
+            names = sorted(nets)
+            for index, first in enumerate(names):
+                for second in names[index + 1:]:
+                    touching = nets[first].merged().interacting(nets[second].merged())
+                    if not touching.is_empty():
+                        centre = touching.bbox().center()
+                        raise StickError(f"{source}: {first} and {second} touch on {layer} near "
+                                         f"({centre.x * DBU}, {centre.y * DBU})")
+        poly = db.Region()
+        for region in self.nets.get("GatPoly", {}).values():
+            poly += region
+        stray = (poly & self.plain["Activ"]) - self.gates
+        if not stray.is_empty():
+            centre = stray.bbox().center()
+            raise StickError(f"{source}: poly crosses diffusion outside a gate near ({centre.x * DBU}, {centre.y * DBU})")
+        outline = db.Region(_box(0, 0, self.table.pitch, self.table.height))
+        for layer, region in list(self.plain.items()) + [(layer, region) for layer, nets in self.nets.items()
+                                                           for region in nets.values()]:
+            if not (region - outline).is_empty():
+                raise StickError(f"{source}: {layer} reaches outside the cell")
+
+    def draw(self):
+        layout = db.Layout()
+        layout.dbu = float(DBU)
+        cell = layout.create_cell(self.stick.name)
+
+        def layer(name, purpose=0):
+            return layout.layer(*number(name, purpose))
+
+        for name, region in self.plain.items():
+            cell.shapes(layer(name)).insert(region.merged())
+        for name, nets in self.nets.items():
+            for region in nets.values():
+                cell.shapes(layer(name)).insert(region.merged())
+        for statement in self.stick.of("pin"):
+            fields = statement.fields
+            shape = _box(fields["x"] - self.size.strap2 / 2, fields["y0"] - self.size.strap2_end,
+                         fields["x"] + self.size.strap2 / 2, fields["y1"] + self.size.strap2_end)
+            cell.shapes(layer("Metal2", PIN)).insert(shape)
+            cell.shapes(layer("Metal2", LABEL)).insert(db.Text(fields["net"], db.Trans(shape.center().x, shape.center().y)))
+        for net in invariants.SUPPLY_TRACKS:
+            shape = self.nets[invariants.SUPPLY_LAYER][net].bbox()
+            cell.shapes(layer(invariants.SUPPLY_LAYER, PIN)).insert(shape)
+            cell.shapes(layer(invariants.SUPPLY_LAYER, LABEL)).insert(db.Text(net, db.Trans(shape.center().x, shape.center().y)))
+        cell.shapes(layer("prBoundary")).insert(_box(0, 0, self.table.pitch, self.table.height))
+        return layout
+
+
+def compile_file(path, table=invariants.TABLE):
+    """klayout.db.Layout of the stick file at PATH."""
+    path = Path(path)
+    if not path.is_file():
+        raise StickError(f"{path}: no such stick file")
+    return Compiler(parse(path.read_text(), str(path), table), table).run()
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m idulc.stick CELL.stick OUT.gds", file=sys.stderr)
+        return 2
+    try:
+        layout = compile_file(arguments[0])
+    except StickError as error:
+        print(f"stick: {error}", file=sys.stderr)
+        return 1
+    Path(arguments[1]).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(arguments[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,14 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE idulc_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.50 BY 11.34 ;
+END idulc_site
+
+END LIBRARY

@@ -1,0 +1,28 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO case_supply_only
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 20 BY 11.34 ;
+  SITE idulc_site ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 0.32 20 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1 1 2 2 ;
+  END
+END case_supply_only
+
+END LIBRARY
