@@ -186,8 +186,10 @@ The findings of the design review of the plan are given below.
      - Rows start on a multiple of the horizontal track pitch, one empty
        standard-cell row separates idulc and standard-cell rows, and the
        nBuLay margin is half NBL.c (the library description, section 3.1).
-     - The invariant table holds the three values, and no test reads them
-       yet. signoff's abutment check passes on rows of idulc_levelup_1 in
+     - The invariant table holds the three values, and
+       ``tests/test_invariants.py`` holds the margins to NW.b1, NBL.c and
+       NBL.d and the first row to the horizontal grid. signoff's abutment
+       check passes on rows of idulc_levelup_1 in
        ``signoff run signoff/central.toml``. The routed DRC on the slice
        does not exist yet. The GPIO slice issue adds it.
    * - M1

@@ -480,50 +480,53 @@ The devices and sizes of the schematic are given below.
      - Connection
    * - input_n
      - sg13_lv_nmos
-     - 1.00
+     - 0.30
      - 0.13
      - drain AB, gate A, source VSS
    * - input_p
      - sg13_lv_pmos
-     - 2.00
+     - 2.84
      - 0.13
      - drain AB, gate A, source VDDL
    * - pull_down_a
      - sg13_hv_nmos
-     - 6.00
+     - 9.36
      - 0.45
-     - drain X, gate A, source VSS
+     - drain X, gate A, source VSS, three fingers
    * - pull_down_ab
      - sg13_hv_nmos
-     - 6.00
+     - 3.76
      - 0.45
-     - drain XB, gate AB, source VSS
+     - drain XB, gate AB, source VSS, two fingers
    * - load_x
      - sg13_hv_pmos
-     - 0.60
+     - 0.75
      - 0.40
      - drain X, gate XB, source VDDH
    * - load_xb
      - sg13_hv_pmos
-     - 0.60
+     - 0.30
      - 0.40
      - drain XB, gate X, source VDDH
    * - output_n
      - sg13_hv_nmos
-     - 2.00
+     - 1.63
      - 0.45
      - drain Y, gate X, source VSS
    * - output_p
      - sg13_hv_pmos
-     - 2.00
+     - 1.24
      - 0.40
      - drain Y, gate X, source VDDH
 
-Each NMOS body is VSS and each PMOS body is its source. The stick diagram
-draws each pull-down as two fingers of half the width. The NMOS row is
-centred on y 3.15 um and the PMOS row on y 8.19 um, and the devices take the
-left part of the site. The pins A and Y are Metal2 straps on the vertical
-tracks at x 2.75 um and x 12.75 um.
+Each NMOS body is VSS and each PMOS body is its source. The sizes are
+skewed so that both output edges take about as long. The pull-down on A is
+wider than the one on AB, and the load on X is wider than the load on XB,
+because Y falls only after the load on X has charged X. The input inverter
+has a strong PMOS, so that AB rises quickly when A falls. The NMOS row is
+centred on y 3.15 um and the PMOS row lies near y 8.19 um, and the devices
+take the left part of the site. The pins A and Y are Metal2 straps on the
+vertical tracks at x 2.75 um and x 14.75 um.
 
 With VDDL off, the latch state of idulc_levelup_1 is not defined. A
 pad-side output that must hold a value while the core is off therefore goes

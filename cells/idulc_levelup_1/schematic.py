@@ -16,12 +16,14 @@ PORTS = {"A": "I", "Y": "O", "VDDL": "B", "VDDH": "B", "VSS": "B", "VBB": "B"}
 # Sizes, W and L in um
 # ----------------------------------------------------------------------------
 
-INPUT_N     = IhpMosParams(w=1.00 * µ, l=0.13 * µ)
-INPUT_P     = IhpMosParams(w=2.00 * µ, l=0.13 * µ)
-PULL_DOWN   = IhpMosHvParams(w=6.00 * µ, l=0.45 * µ)
-LOAD        = IhpMosHvParams(w=0.60 * µ, l=0.40 * µ)
-OUTPUT_N    = IhpMosHvParams(w=2.00 * µ, l=0.45 * µ)
-OUTPUT_P    = IhpMosHvParams(w=2.00 * µ, l=0.40 * µ)
+INPUT_N      = IhpMosParams(w=0.30 * µ, l=0.13 * µ)
+INPUT_P      = IhpMosParams(w=2.84 * µ, l=0.13 * µ)
+PULL_DOWN_A  = IhpMosHvParams(w=9.36 * µ, l=0.45 * µ, ng=3)
+PULL_DOWN_AB = IhpMosHvParams(w=3.76 * µ, l=0.45 * µ, ng=2)
+LOAD_X       = IhpMosHvParams(w=0.75 * µ, l=0.40 * µ)
+LOAD_XB      = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
+OUTPUT_N     = IhpMosHvParams(w=1.63 * µ, l=0.45 * µ)
+OUTPUT_P     = IhpMosHvParams(w=1.24 * µ, l=0.40 * µ)
 
 
 @h.module
@@ -36,12 +38,12 @@ class idulc_levelup_1:
     input_p      = LV_PMOS(INPUT_P)(d=AB, g=A, s=VDDL, b=VDDL)
 
     # Pull-downs
-    pull_down_a  = HV_NMOS(PULL_DOWN)(d=X, g=A, s=VSS, b=VSS)
-    pull_down_ab = HV_NMOS(PULL_DOWN)(d=XB, g=AB, s=VSS, b=VSS)
+    pull_down_a  = HV_NMOS(PULL_DOWN_A)(d=X, g=A, s=VSS, b=VSS)
+    pull_down_ab = HV_NMOS(PULL_DOWN_AB)(d=XB, g=AB, s=VSS, b=VSS)
 
     # Cross-coupled loads on VDDH
-    load_x       = HV_PMOS(LOAD)(d=X, g=XB, s=VDDH, b=VDDH)
-    load_xb      = HV_PMOS(LOAD)(d=XB, g=X, s=VDDH, b=VDDH)
+    load_x       = HV_PMOS(LOAD_X)(d=X, g=XB, s=VDDH, b=VDDH)
+    load_xb      = HV_PMOS(LOAD_XB)(d=XB, g=X, s=VDDH, b=VDDH)
 
     # Output inverter on VDDH
     output_n     = HV_NMOS(OUTPUT_N)(d=Y, g=X, s=VSS, b=VSS)
