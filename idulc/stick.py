@@ -92,24 +92,29 @@ def _number(text, where):
     return value
 
 
-def _column(text, where, table):
+GRIDS = {
+    "x": ("vertical", invariants.VERTICAL_PITCH, invariants.VERTICAL_OFFSET, "pitch"),
+    "y": ("horizontal", invariants.HORIZONTAL_PITCH, invariants.HORIZONTAL_OFFSET, "height"),
+}
+
+
+def _position(axis, text, where, table):
+    """X or y in TEXT, on its grid and inside the cell."""
     value = _number(text, where)
-    if not invariants.on_vertical_track(value):
-        raise StickError(f"{where}: x {text} is off the vertical grid "
-                         f"({invariants.VERTICAL_PITCH} um from {invariants.VERTICAL_OFFSET})")
-    if not 0 < value < table.pitch:
-        raise StickError(f"{where}: x {text} is outside the cell")
+    name, pitch, offset, extent = GRIDS[axis]
+    if not invariants.on_grid(value, pitch, offset):
+        raise StickError(f"{where}: {axis} {text} is off the {name} grid ({pitch} um from {offset})")
+    if not 0 < value < getattr(table, extent):
+        raise StickError(f"{where}: {axis} {text} is outside the cell")
     return value
+
+
+def _column(text, where, table):
+    return _position("x", text, where, table)
 
 
 def _track(text, where, table):
-    value = _number(text, where)
-    if not invariants.on_horizontal_track(value):
-        raise StickError(f"{where}: y {text} is off the horizontal grid "
-                         f"({invariants.HORIZONTAL_PITCH} um from {invariants.HORIZONTAL_OFFSET})")
-    if not 0 < value < table.height:
-        raise StickError(f"{where}: y {text} is outside the cell")
-    return value
+    return _position("y", text, where, table)
 
 
 def _net(text, where):
