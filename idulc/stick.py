@@ -109,14 +109,6 @@ def _position(axis, text, where, table):
     return value
 
 
-def _column(text, where, table):
-    return _position("x", text, where, table)
-
-
-def _track(text, where, table):
-    return _position("y", text, where, table)
-
-
 def _net(text, where):
     if not NET_NAME.match(text):
         raise StickError(f"{where}: {text!r} is not a net name")
@@ -133,7 +125,7 @@ def _token(text, where, table, gate):
     if other in text:
         raise StickError(f"{where}: {text!r} uses {other} in a {'gate' if gate else 'diffusion'} column")
     net, _, reach = text.partition(mark)
-    return {"net": _net(net, where), "to": _track(reach, where, table) if reach else None}
+    return {"net": _net(net, where), "to": _position("y", reach, where, table) if reach else None}
 
 
 def parse(text, source="<stick>", table=invariants.TABLE):
@@ -169,9 +161,9 @@ def _fields(keyword, fields, tokens, where, table):
     parsed = {}
     for name, value in fields.items():
         if name in ("x", "x0", "x1"):
-            parsed[name] = _column(value, where, table)
+            parsed[name] = _position("x", value, where, table)
         elif name in ("y", "y0", "y1"):
-            parsed[name] = _track(value, where, table)
+            parsed[name] = _position("y", value, where, table)
         elif name in ("net", "body"):
             parsed[name] = _net(value, where)
         elif name == "w":
