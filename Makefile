@@ -1,34 +1,45 @@
 # ----------------------------------------------------------------------------
 # Makefile  Builds, tests and signs off the idulc library
 # ----------------------------------------------------------------------------
-# make        builds every view of every cell built so far, and refreshes the
-#             committed views (lef/, cdl/) from build/
-# make test   runs the tests, builds into build/, checks pin access and runs
-#             signoff on what it has just built
+# make        builds every view of every cell built so far, runs the benches
+#             and refreshes the committed views (lef/, cdl/, lib/, verilog/,
+#             doc/datasheets/) from build/
+# make test   runs the tests, builds into build/, checks pin access and
+#             oxides, runs the benches, and runs signoff on what it has built
 
 CELLS    := idulc_levelup_1
+CORNERS  := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
+TYPICAL  := typ_1p20V_3p30V_25C
 PYTHON   := python3
 VENV     := .venv
 TOOLS    := $(VENV)/tools/bin/python
 HDL21    := $(VENV)/hdl21/bin/python
 STAMPS   := $(VENV)/tools/installed $(VENV)/hdl21/installed
 PIP      := --quiet --no-cache-dir --disable-pip-version-check
+JOBS     := $(shell nproc)
 
 export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export HDL21_PYTHON := $(abspath $(HDL21))
 
-GDS      := $(CELLS:%=build/gds/%.gds)
-CDL      := $(CELLS:%=build/cdl/%.cdl)
-LEF      := $(CELLS:%=build/lef/%.lef) build/lef/idulc_site.lef
-SOURCES  := idulc/invariants.py idulc/rules.py idulc/layers.py
+GDS       := $(CELLS:%=build/gds/%.gds)
+CDL       := $(CELLS:%=build/cdl/%.cdl)
+LEF       := $(CELLS:%=build/lef/%.lef) build/lef/idulc_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTER := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+LIB       := $(CORNERS:%=build/lib/idulc_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+SOURCES   := idulc/invariants.py idulc/rules.py idulc/layers.py
+TABLES    := idulc/cells.py signoff/idulc.corners.toml
+KIT_FILES := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
 
 # A stage prints its name and its time in seconds, and keeps its exit status.
 stage = start=$$(date +%s); $(2); status=$$?; \
         echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .SECONDEXPANSION:
-.PHONY: all views build test pytest pinaccess signoff pending setup clean
+.PHONY: all views build test pytest built pinaccess oxide benches datasheets \
+        signoff pending setup clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -36,12 +47,15 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 
 all: build views
 
-views: build
-	mkdir -p lef cdl
+views: build benches
+	mkdir -p lef cdl lib verilog
 	cp $(filter %.lef,$(LEF)) lef/
 	cp $(CDL) cdl/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+	$(MAKE) --no-print-directory datasheets
 
-build: $(GDS) $(CDL) $(LEF)
+build: $(GDS) $(CDL) $(LEF) $(EXTRACTED) $(LIB) $(VERILOG)
 
 build/gds/%.gds: cells/$$*/$$*.stick idulc/stick.py $(SOURCES) | $(STAMPS)
 	$(TOOLS) -m idulc.stick $< $@
@@ -55,21 +69,55 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl idulc/lef.py $(SOURCES) | $(STA
 build/lef/idulc_site.lef: idulc/lef.py $(SOURCES) | $(STAMPS)
 	$(TOOLS) -m idulc.lef --site $@
 
+# signoff extract writes the netlist that every simulation of a cell uses.
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract signoff/central.toml $*
+
+# Characterisation, one corner and cell a target: build/char/CORNER/CELL.json
+build/char/%.json: build/extracted/$$(notdir $$*).spice idulc/characterise.py $(TABLES) | $(STAMPS)
+	$(TOOLS) -m idulc.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) $< $@
+
+build/lib/idulc_%.lib: $$(foreach cell,$$(CELLS),build/char/$$*/$$(cell).json) idulc/liberty.py $(TABLES) | $(STAMPS)
+	$(TOOLS) -m idulc.liberty $* $@ $(filter %.json,$^)
+
+build/verilog/%.v: build/lib/idulc_$(TYPICAL).lib idulc/verilog.py $(TABLES) | $(STAMPS)
+	$(TOOLS) -m idulc.verilog $* $< $@
+
+# ----------------------------------------------------------------------------
+# Benches and datasheets
+# ----------------------------------------------------------------------------
+
+benches: $(EXTRACTED) | $(STAMPS)
+	$(TOOLS) -m idulc.bench --all build/bench
+
+datasheets: | $(STAMPS)
+	$(TOOLS) -m idulc.datasheet build/bench $(LIB) doc/datasheets
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test:
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
-	@$(call stage,build,$(MAKE) --no-print-directory build)
+	@$(call stage,build,$(MAKE) --no-print-directory -j$(JOBS) build)
 	@$(call stage,pinaccess,$(MAKE) --no-print-directory pinaccess)
+	@$(call stage,oxide,$(MAKE) --no-print-directory oxide)
+	@$(call stage,benches,$(MAKE) --no-print-directory benches)
+	@$(call stage,built,$(MAKE) --no-print-directory built)
 	@$(call stage,signoff central,$(MAKE) --no-print-directory signoff)
 
 pytest: | $(STAMPS)
-	$(TOOLS) -m pytest -q tests
+	$(TOOLS) -m pytest -q tests --ignore=tests/built
+
+# Tests that read what the build and the benches wrote.
+built: | $(STAMPS)
+	$(TOOLS) -m pytest -q tests/built
 
 pinaccess: $(LEF) | $(STAMPS)
 	$(TOOLS) -m idulc.pinaccess $(LEF)
+
+oxide: $(CDL) $(EXTRACTED) | $(STAMPS)
+	$(TOOLS) -m idulc.oxide $(CDL) $(EXTRACTED)
 
 signoff: build
 	signoff run signoff/central.toml

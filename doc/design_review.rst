@@ -65,9 +65,10 @@ The findings of the design review of the plan are given below.
      - The oxide rule check on both universal converters, and the power-up
        bench of the rows ``universal_1_vddl_off_yh_low`` and
        ``universal_1_vddl_off_yh_high``, which ramps VDDL after VDDH. The
-       characterisation issue of idulc_levelup_1 adds the oxide rule check,
-       and the universal converter issue runs it on idulc_universal_1 and
-       adds the bench.
+       oxide rule check ``idulc/oxide.py`` exists and passes on the CDL and
+       extracted netlist of idulc_levelup_1, and the fault ``hv_to_lv``
+       shows that it fails an lv device on a VDDH net. The universal
+       converter issue runs it on idulc_universal_1 and adds the bench.
    * - R3
      - One converter could not serve both directions of a pad. Wired for
        up-conversion, down mode failed. Wired for down-conversion, up mode
@@ -107,23 +108,33 @@ The findings of the design review of the plan are given below.
      - Each limit is the kit cell's slower edge at the same corner and
        load, rounded up, and the kit's power rounded up. Goals beyond the
        kit are stretch rows.
-     - The per-corner rows ``levelup_1_rise_typ``, ``_slow`` and ``_fast``,
-       the same ``levelup_1_fall`` and ``levelup_1_power`` rows, and the
-       ``leveldown_1_rise`` and ``leveldown_1_fall`` rows, with the same
-       bench run on the kit's cell. The characterisation issue of
-       idulc_levelup_1 adds the level-up benches and the kit anchor bench.
-       The idulc_leveldown_1 issue adds the level-down bench.
+     - For idulc_levelup_1, the per-corner rows ``levelup_1_rise_typ``,
+       ``_slow`` and ``_fast``, the same ``levelup_1_fall`` and
+       ``levelup_1_power`` rows, judged by ``signoff run
+       signoff/central.toml`` on the bench ``levelup_1_transient``. All
+       nine pass (the datasheet of idulc_levelup_1, section 3). The bench
+       runner ``idulc/bench.py`` runs the same deck on the kit's
+       sg13g2_LevelUp, from its schematic netlist. On that bench the kit's
+       cell takes 696 and 764 ps typical, 1546 and 1448 ps slow and 398 and
+       505 ps fast, rise and fall, and draws 130.1 uW at fast, so it exceeds
+       four of the limits derived from it. The review's kit figures do not
+       reproduce on this bench. The level-down rows come with the
+       idulc_leveldown_1 issue.
    * - R6
      - The plan claimed that a cascode level-up lowers the lowest VDDL, but
        the cascode's hv device, gated by VDDL, has the same overdrive limit
        as the plain hv input.
      - serious
      - The claim is removed. Only forward body bias moves the lowest VDDL.
-     - The VDDL sweep of the rows ``levelup_1_lowest_vddl`` and
-       ``levelup_1_lowest_vddl_worst``, which the characterisation issue of
-       idulc_levelup_1 adds, and of the rows ``levelup_fbb_1_lowest_vddl``
-       and ``levelup_fbb_1_lowest_vddl_worst``, which the remaining cells
-       issue adds.
+     - The bench ``levelup_1_lowest_vddl`` of the rows
+       ``levelup_1_lowest_vddl`` and ``levelup_1_lowest_vddl_worst``, which
+       lowers VDDL from its corner value in 10 mV steps. idulc_levelup_1
+       works down to 0.85 V typical, 0.85 V slow and 0.80 V fast, and the
+       kit's sg13g2_LevelUp down to 0.96, 0.97 and 0.92 V on the same
+       bench. A bisection of the same criterion agrees with the sweep within
+       one step (``tests/built/test_lowest_vddl_search.py``). The rows
+       ``levelup_fbb_1_lowest_vddl`` and ``levelup_fbb_1_lowest_vddl_worst``
+       come with the remaining cells issue.
    * - R7
      - The named slow corner is not the worst case of up-conversion. With
        slow models and VDDL at its slow value, the kit's level-up is slower
@@ -135,10 +146,12 @@ The findings of the design review of the plan are given below.
      - The rows with ``at`` over VDDH and temperature at the slow corner,
        ``levelup_1_rise_worst``, ``levelup_1_fall_worst``,
        ``levelup_1_swing_low_worst``, ``levelup_1_swing_high_worst`` and
-       ``levelup_1_lowest_vddl_worst``. The characterisation issue of
-       idulc_levelup_1 adds their benches and the lowest-VDDL sweep at the
-       same points. Case 3 of the second review extends this fix to the
-       other up-converting cells.
+       ``levelup_1_lowest_vddl_worst``, all of which pass. The slowest edge
+       of idulc_levelup_1 at these points is 750 ps, at VDDH 3.60 V and
+       125 C, against 1848 ps for the kit's cell on the same bench. Its
+       highest lowest VDDL is 0.91 V, at VDDH 3.60 V and -40 C, where the
+       kit's cell needs 1.02 V. Case 3 of the second review extends this fix
+       to the other up-converting cells.
    * - R8
      - The CI budget summed to exactly 60 minutes on 8 cores, judged the
        central cells and the slice twice, made the central run wait for all
@@ -171,11 +184,14 @@ The findings of the design review of the plan are given below.
      - serious
      - The Liberty tables have six loads up to 1 pF, max_capacitance is the
        top of the table, and idulc_levelup_4 drives the pads.
-     - The swing rows at 1 pF, ``levelup_1_swing_low`` and
-       ``levelup_1_swing_high`` and the same rows of every other converter
-       and the clamp, and signoff's liberty and arcs checks at the 1 pF
-       point. For idulc_levelup_1 the characterisation issue adds the
-       Liberty and the bench. The other cells' rows come with their issues.
+     - For idulc_levelup_1, the Liberty tables of ``lib/`` with six loads
+       from 10 fF to 1 pF and max_capacitance 1 pF, which signoff's liberty
+       and arcs checks pass at the three corners, and the swing rows at
+       1 pF, ``levelup_1_swing_low`` and ``levelup_1_swing_high`` with their
+       ``_worst`` rows, which pass with Y settled within 0.01 % of each rail.
+       The Liberty also states the input capacitance of A, 27.0 fF at
+       typical (minor finding M4 of the third review). The other cells'
+       rows come with their issues.
    * - R11
      - Rows beside the idulc rows broke the grid and the wells. A row next
        to 180 um pads sat off the horizontal grid. The standard-cell n-well,
@@ -263,8 +279,8 @@ that cell.
      - serious
      - The swing and lowest-VDDL rows apply to every up-converting cell with
        slow models at VDDH 3.00 V and 3.60 V and at -40 C and 125 C.
-     - The rows ending in ``_worst`` for idulc_levelup_1, which the
-       characterisation issue of idulc_levelup_1 covers, for
+     - The rows ending in ``_worst`` for idulc_levelup_1, which pass in
+       ``signoff run signoff/central.toml`` (R7), for
        idulc_universal_1 (``universal_1_yh_swing_low_worst``,
        ``universal_1_yh_swing_high_worst`` and
        ``universal_1_lowest_vddl_worst``), which the universal converter
@@ -301,8 +317,9 @@ The first issue built the invariant table and its tests
 the stick compiler with its off-grid tests (``tests/test_stick.py``), the
 CDL and LEF writers, the pin-access check (``tests/test_pinaccess.py``),
 idulc_levelup_1 with its layout passing signoff's layout checks, and every
-specification row. The issues that add the missing tests are listed below
-in the plan's order.
+specification row. The characterisation issue of idulc_levelup_1 added the
+first row of the table below, and its cover is given in sections 2 and 3.
+The issues that add the missing tests are listed below in the plan's order.
 
 .. list-table:: Issues that add the missing tests
    :header-rows: 1
@@ -311,7 +328,7 @@ in the plan's order.
    * - Issue
      - Adds
      - Covers
-   * - the characterisation issue of idulc_levelup_1
+   * - the characterisation issue of idulc_levelup_1, done
      - Liberty at the three corners, the benches of idulc_levelup_1's rows,
        the lowest-VDDL sweep, the kit anchor bench, the oxide rule check and
        its hv-to-lv fault

@@ -533,9 +533,13 @@ pad-side output that must hold a value while the core is off therefore goes
 through the isolation clamp (section 5.9).
 
 The layout passes signoff's drc, abutment, lvs, pex, lef and original checks
-in ``signoff run signoff/central.toml``. The cell has no Liberty, Verilog,
-datasheet or bench yet, so none of its specification rows is measured.
-These come with the characterisation issue of idulc_levelup_1.
+in ``signoff run signoff/central.toml``, and its Liberty and Verilog pass the
+logic, liberty and arcs checks at the three corners. Its datasheet is
+``doc/datasheets/idulc_levelup_1.rst``. The cell meets every binding row of
+the specification at 45 fF and 1 pF, at the three corners and at the worst
+supply case. It misses the three rows of the rise delay at 200 fF, because
+its output PMOS is narrow, and its power-sequencing rows have no bench yet.
+These rows stand on the pending list with their measured figures.
 
 5.3 idulc_leveldown_1
 ~~~~~~~~~~~~~~~~~~~~~
@@ -699,9 +703,10 @@ the logic check.
 
 Every view other than the schematic and the stick diagram is generated, and
 ``make`` writes it into ``build/``. ``make`` also refreshes the committed
-views in ``lef/`` and ``cdl/``, and signoff's rebuilt check compares the
-committed views with the ones just built. The views of each cell and where
-they are generated are given below.
+views in ``lef/``, ``cdl/``, ``lib/`` and ``verilog/`` and the datasheets in
+``doc/datasheets/``, and signoff's rebuilt check compares the committed
+views with the ones just built. The views of each cell and where they are
+generated are given below.
 
 .. list-table:: Views of a cell
    :header-rows: 1
@@ -730,25 +735,145 @@ they are generated are given below.
      - Written for idulc_levelup_1 and the site, committed in ``lef/``.
    * - Extracted netlist
      - layout
-     - ``signoff extract`` and signoff's pex check
-     - Written into ``build/signoff/``. It is not committed.
+     - ``signoff extract signoff/central.toml``, the netlist that signoff's
+       own simulations use, with wiring capacitance
+     - Written into ``build/extracted/``. It is not committed.
    * - Liberty, one file a corner
      - extracted netlist
-     - the project's characteriser on ngspice
-     - Not written yet.
+     - the characteriser ``idulc/characterise.py`` and the Liberty writer
+       ``idulc/liberty.py`` (section 6.1)
+     - Written for idulc_levelup_1 at the three corners, committed in
+       ``lib/``.
    * - Verilog
-     - Liberty
-     - the project's model writer
-     - Not written yet.
+     - typical Liberty
+     - ``idulc/verilog.py`` (section 6.2)
+     - Written for idulc_levelup_1, committed in ``verilog/``.
    * - Datasheet
-     - characterisation results
-     - the project's datasheet writer
-     - Not written yet.
+     - bench results and Liberty
+     - ``idulc/datasheet.py`` (section 6.3)
+     - Written for idulc_levelup_1 in ``doc/datasheets/``.
 
 The tests in ``tests/test_cdl.py`` and ``tests/test_lef.py`` check both
 writers on a test inverter and check that a wrong port list, a missing
 ``*.PININFO`` line, an unknown pin direction, a pin without a shape and a
 missing input fail.
+
+6.1 Characterisation and Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characteriser runs ngspice on the extracted netlist with the kit's MOS
+models of each corner, one thread a run and one run folder a corner and
+arc. All points of an arc and corner share one run, which holds 30 copies of
+the cell, each with its own ramp, load and supply sources, rising and then
+falling. A second run at the operating point gives the leakage. The make
+target of each corner is a job of its own, so the three corners run in
+parallel. The conditions of the tables are given below.
+
+.. list-table:: Conditions of the Liberty tables
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Quantity
+     - Value
+   * - Input slew, 20 % to 80 % of the pin's own swing
+     - 0.02, 0.06, 0.15, 0.4 and 1.0 ns, driven as a straight ramp
+   * - Load
+     - 10 fF, 45 fF, 90 fF, 200 fF, 500 fF and 1 pF, with max_capacitance
+       at 1 pF
+   * - Delay
+     - from 50 % of the input pin's own swing to 50 % of the output pin's
+       own swing
+   * - Output slew
+     - 20 % to 80 % of the output pin's own swing
+   * - Energy
+     - per output edge and per supply, the charge of each supply over the
+       edge's window less its standing current, with the load's C V^2 taken
+       off the edge that charges it
+   * - Leakage
+     - per input state and per supply at the operating point, with
+       cell_leakage_power as the mean of the states
+   * - Pin capacitance
+     - charge over swing at the lightest load, the mean of the five slews
+
+Each library declares a voltage map for VDDL, VDDH, VSS and VBB, a pg_pin
+for each (VBB as pg_type pwell), the related power and ground pins of every
+signal pin, and the level-shifter attributes is_level_shifter,
+level_shifter_type, input_voltage_range, output_voltage_range,
+level_shifter_data_pin, input_signal_level and power_down_function. The
+power_down_function of idulc_levelup_1's Y is ``!VDDH + !VDDL + VSS``,
+because Y is not defined while VDDL is off (section 5.2). The nominal
+voltage of each library is VDDL of its corner.
+
+The tests in ``tests/test_characterise.py`` check that a failed measure, a
+garbled or truncated ngspice output, a missing figure and a missing netlist
+fail. ``tests/test_liberty.py`` checks the writer on a small case.
+``tests/built/test_liberty_built.py`` reads every library just built in
+OpenSTA and Yosys and fails on any warning. ``tests/built/test_liberty_point.py``
+simulates the middle point of the typical table, 0.15 ns and 45 fF, in a
+deck of its own, and holds both delays and both slews within 2 % of the
+table and nearer their own edge than the other. One characterisation took
+21 s at typical, 18 s at slow and 24 s at fast, with the three corners in
+parallel on eight cores.
+
+6.2 Verilog
+~~~~~~~~~~~
+
+The Verilog model has the Liberty function and a specify block. Each
+specify delay is the typical Liberty table entry at the middle slew,
+0.15 ns, and the 45 fF load. The model has no supply ports, as the kit's own
+models have none. ``tests/test_verilog.py`` checks that entry for each arc
+and edge, and that a Liberty without that index or arc fails.
+
+6.3 Benches and datasheets
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification rows of a cell read the figures of its benches in
+``benches/``. Each bench is a plain ngspice deck that instantiates the cell
+by name and takes VDDL, VDDH and VBB from the parameters vdd, vddh and vbb.
+signoff runs the decks on the extracted netlists at each corner of each
+row. The bench runner ``idulc/bench.py`` runs the same decks on the same
+netlists, and on the kit's sg13g2_LevelUp from the kit's schematic netlist
+through an adapter subcircuit, at the three corners and the four worst
+points of section 2.3. It writes one result a cell, bench and point into
+``build/bench/``. The benches of idulc_levelup_1 are given below.
+
+.. list-table:: Benches of idulc_levelup_1
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Figures
+   * - ``levelup_1_transient``
+     - The settled levels of Y at 1 pF, read at the ends of 100 ns
+       half-periods. The rise and fall delays at 45 fF and at 200 fF. The
+       average power of all supplies at 10 fF, 45 fF and 90 fF over four
+       whole periods of a 100 MHz square wave on A, and the internal power
+       at 45 fF. A is driven by a straight ramp of 0.15 ns from 20 % to
+       80 %, the middle slew of the Liberty tables.
+   * - ``levelup_1_lowest_vddl``
+     - The lowest VDDL at which Y reaches 95 % of VDDH and falls to 5 %
+       within half a period at 100 MHz, with 45 fF, for two whole periods.
+       The sweep lowers VDDL from its corner value in 10 mV steps and stops
+       at the first failure, so the cell works at every step above the
+       figure.
+
+Each kind of figure is compared once with a second calculation. The load
+part of the power at typical, taken between two loads, lies within 1 % of
+the load difference times VDDH squared times 100 MHz
+(``tests/built/test_power_hand.py``). A bisection of the same criterion to
+2 mV agrees with the lowest-VDDL sweep within one step
+(``tests/built/test_lowest_vddl_search.py``). The runner's figures of
+idulc_levelup_1 equal those of ``signoff sim`` at the same point
+(``tests/built/test_bench_agrees.py``). ``tests/test_bench.py`` runs the
+decks on ideal stand-in cells with known delays, levels and power, and
+checks that a missing, failed or garbled figure fails.
+
+The datasheet writer ``idulc/datasheet.py`` turns the bench results and the
+Liberty files into one page a cell in ``doc/datasheets/``, with the kit's
+cell and the reference paper beside, the limits of the locked
+specification, and the make target and commit of the run. ``make`` writes
+it. ``tests/test_datasheet.py`` checks the writer on made-up results and
+that a missing point, figure or kit result fails.
 
 7 Own Checks
 ------------
@@ -787,14 +912,58 @@ block.
 7.2 Oxide rule check
 ~~~~~~~~~~~~~~~~~~~~
 
-The oxide rule check is not written yet. For every schematic and extracted
-netlist, it will bound the highest voltage that each net can reach from the
-supplies and ports, through any channel, and through an NMOS at most to its
-gate's bound less the lowest threshold. Any sg13_lv device with a terminal
-pair whose bound exceeds VDDL at the fast corner fails. A port's domain
-comes from the cell table of section 1, and every input has exactly one
-domain. The characterisation issue of idulc_levelup_1 adds the check and
-its fault, one sg13_hv device of idulc_levelup_1 turned into sg13_lv.
+The oxide rule check is built in ``idulc/oxide.py`` and runs as
+``python -m idulc.oxide FILE ...``. For the subcircuit of each cell of the
+cell table in a CDL or extracted netlist, it bounds the highest voltage that
+each net can reach at the fast corner. The supplies sit at their fast
+values, and each input port at the fast value of its domain, which the cell
+table ``idulc/cells.py`` gives once for every input. Every other net starts
+at 0 V and rises to a fixed point. A PMOS channel passes the bound of its
+other terminal, and an NMOS channel passes at most its gate's bound less the
+lowest threshold of its oxide. A resistor passes and a capacitor passes
+nothing. Any sg13_lv device with a terminal pair whose bound exceeds VDDL at
+the fast corner fails.
+
+The lowest thresholds are constant-current thresholds at 100 nA times W/L of
+a 10 um by 10 um device at zero body bias. They were taken at the corner and
+temperature that give the lowest value, the fast models at 125 C. The table
+below gives the values that the check uses and the simulated ones.
+
+.. list-table:: Lowest NMOS thresholds of the oxide rule check
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Model
+     - Value in the check
+     - Simulated, fast models, 125 C
+   * - sg13_lv_nmos
+     - -0.05 V
+     - -0.012 V
+   * - sg13_hv_nmos
+     - 0.35 V
+     - 0.385 V
+
+The lv value is negative because the long lv NMOS at the fast corner and
+125 C already carries 100 nA at 0 V on its gate. The test
+``tests/test_oxide.py`` simulates both again and fails if a value lies above
+its simulated threshold or more than 0.15 V below it.
+
+The check exits with 0 and a last line ``oxide: PASS`` when every netlist
+passes, with 1 and ``oxide: FAIL`` on a finding, and with 2 and
+``oxide: ERROR`` when a netlist can't be judged. A missing file, a line it
+can't read, an unknown device model, a netlist without a cell subcircuit
+and a port that the cell table lacks are errors. ``make test`` runs it on
+every CDL and extracted netlist just built. On idulc_levelup_1 the highest
+bound on an lv device is 1.32 V, VDDL at the fast corner, in both
+netlists.
+
+The fault ``hv_to_lv`` of ``signoff/central.toml`` plants the patch
+``tests/faults/hv_to_lv.patch``. It turns the pull-down on A of
+idulc_levelup_1 into an sg13_lv device in the schematic and in the stick
+diagram. The stick compiler draws one thick-oxide box around all hv active
+and refuses lv active inside it, so the patch also moves the three fingers
+beside the input inverter. The check must then fail on the patched netlists.
+``tests/test_faults.py`` applies the patch to a copy and checks the same.
 
 8 Sign-off
 ----------
@@ -814,17 +983,25 @@ below.
      - Contents
    * - ``signoff/central.toml``
      - The central cells as they are built, now idulc_levelup_1 alone, with
-       paths into ``build/`` and the committed views to compare. The central
-       block of the three central cells joins it when it is placed and
-       routed.
+       paths into ``build/``, the Liberty files of each corner, the benches,
+       the committed views to compare and the fault ``hv_to_lv``. The
+       central block of the three central cells joins it when it is placed
+       and routed. It includes ``signoff/central.limits.toml``.
    * - ``signoff/idulc.toml``
-     - The other seven cells and the GPIO slice. It is not written yet.
+     - The other seven cells and the GPIO slice. It is not written yet. It
+       will include ``signoff/idulc.limits.toml``.
+   * - ``signoff/idulc.corners.toml``
+     - The kind, the kit and the three corners, included by both limits
+       files. It is locked.
+   * - ``signoff/central.limits.toml``
+     - The specification rows of the three central cells. It is locked.
    * - ``signoff/idulc.limits.toml``
-     - The specification, included by both configurations. It holds the
-       kind, the kit, the three corners and every specification row.
+     - The specification rows of the other seven cells and the slice. It is
+       locked.
 
-``make test`` runs ``signoff run signoff/central.toml`` on what it has just
-built. signoff's drc check does not run antenna rules, and runs density
+The locked files are copies of the shared specification, which signoff
+compares in its lock check. They are never edited in this project. ``make
+test`` runs ``signoff run signoff/central.toml`` on what it has just built. signoff's drc check does not run antenna rules, and runs density
 rules only on cells marked for them.
 
 8.2 Specification rows
@@ -839,7 +1016,7 @@ after the cell and the figure, with a suffix where it needs one. The suffix
 only. The suffix ``_worst`` marks a row at the worst supply case of section
 2.3, judged at the slow corner over VDDH and temperature. The suffix
 ``_goal`` marks a stretch row. A row without a corner suffix holds at every
-named corner. The benches will run on the extracted netlists. The rows are
+named corner. The benches run on the extracted netlists. The rows are
 grouped below.
 
 .. list-table:: Specification rows
@@ -880,6 +1057,29 @@ grouped below.
        ``CELL_vddh_off_yl``
      - both universal converters
      - the supply rules of section 5.4
+   * - ``levelup_1_rise_200f_*``, ``levelup_1_fall_200f_*`` at 200 fF
+     - idulc_levelup_1
+     - at most 1050 ps typical, 2000 ps slow and 720 ps fast
+   * - ``CELL_vddl_off_y``, ``CELL_vddl_off_hold``,
+       ``CELL_vddl_off_current``
+     - the level-ups
+     - In the settled state after VDDH ramps up with VDDL at 0 V, Y is
+       below 5 % of VDDH. After VDDL ramps down from either input state, Y
+       is within 5 % of a rail. The VDDH current of every such state is at
+       most 10 nA.
+   * - ``CELL_vddh_off_y``, ``CELL_vddh_off_hold``,
+       ``CELL_vddh_off_current``
+     - the level-downs
+     - the same rules with the supplies' roles exchanged
+   * - ``CELL_static_current``
+     - every converter and the clamp
+     - With both supplies up, the current of all supplies in each settled
+       input state and mode is at most 100 nA.
+   * - ``universal_1_yh_*``, ``universal_1_yl_*`` delays at 45 fF and
+       ``universal_1_up_power_*``
+     - idulc_universal_1
+     - the limits of idulc_levelup_1 for YH and up mode, and of
+       idulc_leveldown_1 for YL
    * - ``isoclamp_1_vddl_off_iso``
      - idulc_isoclamp_1
      - With VDDL off, VDDH up and ISO high, Y is low.
@@ -898,8 +1098,9 @@ limits are the slower edge of the kit's sg13g2_LevelUp at the same corner
 and load, rounded up, and its power rounded up. The level-down limits are
 the slower edge of the kit's sg13g2_LevelDown core without its protection.
 
-No bench exists yet, so every row stands unmeasured and is on the pending
-list.
+The benches of idulc_levelup_1 exist (section 6.3). The rows of the other
+cells and the power-sequencing rows of idulc_levelup_1 have no bench yet and
+stand on the pending list.
 
 8.3 Verdict and pending list
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -913,11 +1114,11 @@ A pending row is keyed by the configuration's name, the check and the item,
 such as ``central:spec:levelup_1_rise_typ`` or ``central:liberty``. Rows
 keyed ``plan:`` are the project's own and name the parts of the
 architecture that are not built yet, such as ``plan:cell:idulc_fill``,
-``plan:check:oxide`` or ``plan:fault:pin_off_grid``. A row whose reason
+``plan:bench:biastap_coupling`` or ``plan:fault:pin_off_grid``. A row whose reason
 starts with ``tool:`` marks a fault of signoff itself, with the smallest
 own check standing in.
 
-``signoff run signoff/central.toml`` now ends with SIGNOFF OPEN. Its drc,
-abutment, lvs, pex, lef, original and rebuilt checks pass on
-idulc_levelup_1. Its routed, logic, liberty, arcs and spec checks are open,
+``signoff run signoff/central.toml`` now ends with SIGNOFF OPEN. Its lock,
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and
+faults checks pass on idulc_levelup_1. Its routed and spec checks are open,
 and each failing item stands on the pending list.

@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# test_lowest_vddl_search.py  Bisection of the lowest VDDL against the sweep
+# ----------------------------------------------------------------------------
+"""A second search of the lowest working VDDL, against the sweep deck.
+
+Each run of tests/cases/bench/one_vddl.sp holds one VDDL, and Python judges
+the same criterion as the sweep: Y at least 95 % of VDDH at the end of each
+high half-period and at most 5 % at the end of each low one, for two whole
+periods at 100 MHz with 45 fF. A bisection between a VDDL that fails and
+the corner's VDDL finds the lowest working VDDL to 2 mV, at the typical corner on the
+extracted netlist, and must agree with the sweep's figure within one sweep
+step of 10 mV plus that 2 mV.
+"""
+
+import json
+from pathlib import Path
+
+from idulc import bench, cells, spice
+
+ROOT       = Path(__file__).resolve().parent.parent.parent
+DECK       = ROOT / "tests" / "cases" / "bench" / "one_vddl.sp"
+RESULT     = ROOT / "build" / "bench" / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C.json"
+NETLIST    = ROOT / "build" / "extracted" / "idulc_levelup_1.spice"
+TYPICAL    = "typ_1p20V_3p30V_25C"
+HIGHEST    = cells.corner(TYPICAL).vddl
+FAILING    = 0.50
+RESOLUTION = 0.002
+SWEEP_STEP = 0.010
+LEVELS     = ("y_high_first_v", "y_low_first_v", "y_high_second_v", "y_low_second_v")
+
+
+def works(vddl, folder):
+    """Whether Y swings fully in every half-period at VDDL."""
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
+    corner = cells.corner(TYPICAL)
+    text = spice.compose(corner, DECK.read_text(), [NETLIST], vddl=vddl, title=f"one VDDL {vddl:.4f}")
+    levels = bench.read_figures(spice.run(text, folder / f"vddl_{vddl:.4f}"), LEVELS, corner.temp)
+    high = min(levels["y_high_first_v"], levels["y_high_second_v"])
+    low  = max(levels["y_low_first_v"], levels["y_low_second_v"])
+    return high >= 0.95 * corner.vddh and low <= 0.05 * corner.vddh
+
+
+def bisect(folder):
+    """(highest failing, lowest working) VDDL, RESOLUTION apart at most."""
+    failing, working = FAILING, HIGHEST
+    assert works(working, folder), f"the cell fails at {HIGHEST} V"
+    assert not works(failing, folder), f"the cell works at {FAILING} V"
+    while working - failing > RESOLUTION:
+        middle = (working + failing) / 2
+        if works(middle, folder):
+            working = middle
+        else:
+            failing = middle
+    return failing, working
+
+
+def test_bisection_agrees_with_the_sweep(tmp_path):
+    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
+    swept = json.loads(RESULT.read_text())["figures"]["vddl_v"]
+    failing, working = bisect(tmp_path)
+    print(f"sweep {swept:.3f} V, bisection {failing:.4f} V fails and {working:.4f} V works")
+    assert abs(working - swept) <= SWEEP_STEP + RESOLUTION
+
+
+def test_one_run_agrees_at_the_sweep_figure_and_a_step_below(tmp_path):
+    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
+    swept = json.loads(RESULT.read_text())["figures"]["vddl_v"]
+    assert works(swept, tmp_path)
+    assert not works(round(swept - SWEEP_STEP, 3), tmp_path)

@@ -1,0 +1,27 @@
+# Worst rows that change vdd, which the runner does not take
+[[spec]]
+name    = "levelup_1_rise_worst"
+figure  = "levelup_1_transient.rise_ps"
+max     = 1800
+corners = ["slow_1p08V_3p00V_125C"]
+at      = {vddh = [3.0, 3.6], vdd = [1.0]}
+
+[[spec]]
+name    = "levelup_1_lowest_vddl_worst"
+figure  = "levelup_1_lowest_vddl.vddl_v"
+max     = 1.0
+corners = ["slow_1p08V_3p00V_125C"]
+at      = {vddh = [3.0, 3.6], vdd = [1.0]}
+
+[[spec]]
+name    = "universal_1_yh_rise_worst"
+figure  = "universal_1_transient.yh_rise_ps"
+max     = 1800
+corners = ["typ_1p20V_3p30V_25C"]
+at      = {vddh = [3.3], temp = [0]}
+
+[[spec]]
+name    = "levelup_1_rise_typ"
+figure  = "levelup_1_transient.rise_ps"
+max     = 740
+corners = ["typ_1p20V_3p30V_25C"]

@@ -1,0 +1,6 @@
+kind = "cells"
+[[corner]]
+name    = "typ"
+process = "tt"
+vdd     = 1.20
+temp    = 25

@@ -1,0 +1,7 @@
+library (test) {
+  cell (idulc_levelup_1) {
+    pin (A) {
+      capacitance : 0.0271;
+    }
+  }
+}

@@ -8,7 +8,7 @@ The library holds the ten cells listed below. The first three are the central ce
 
 | Cell | Function | Built |
 |---|---|---|
-| idulc_levelup_1 | cross-coupled level-up, drive 1, A (VDDL) to Y (VDDH) | layout, LEF, CDL |
+| idulc_levelup_1 | cross-coupled level-up, drive 1, A (VDDL) to Y (VDDH) | layout, LEF, CDL, Liberty, Verilog, datasheet |
 | idulc_leveldown_1 | differential-input level-down, drive 1, A (VDDH) to Y (VDDL) | no |
 | idulc_universal_1 | universal converter: up, down and block modes, YH three-state | no |
 | idulc_universal_dox_1 | universal converter after the dual-oxide sweep | no |
@@ -36,8 +36,8 @@ The two commands below do all set-up, including the Python environments in .venv
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell built so far into build/ and refreshes the committed views in lef/ and cdl/ |
-| `make test` | runs the tests, builds into build/ from the sources, checks pin access on every LEF just built, and runs `signoff run signoff/central.toml` on what it has just built |
+| `make` | builds every view of every cell built so far into build/, runs the benches, and refreshes the committed views in lef/, cdl/, lib/, verilog/ and doc/datasheets/ |
+| `make test` | runs the tests, builds into build/ from the sources, checks pin access on every LEF and oxides on every netlist just built, runs the benches and the tests that read them, and runs `signoff run signoff/central.toml` on what it has just built |
 
 ## 3 Sign-off
 
@@ -51,6 +51,8 @@ The project uses the tools below, each where the machine has it. The kit is IHP 
 |---|---|
 | signoff | sign-off (section 3) |
 | KLayout Python module (klayout.db) | stick compiler, LEF writer |
+| ngspice | characteriser, bench runner, oxide threshold test |
+| OpenSTA (sta) and Yosys | tests that read the Liberty files |
 | Hdl21 7.0.0 and ihp-hdl21 7.0.0 | schematics, in their own environment .venv/hdl21 |
 | pytest 9.2.0 | tests, in .venv/tools beside the system's klayout module |
 | Magic, Netgen, KLayout, ngspice | through signoff |
@@ -63,10 +65,11 @@ The tree holds the sources, the generators and the committed views listed below.
 
 | Path | Contents |
 |---|---|
-| idulc/ | invariant table, rule table, stick compiler, CDL and LEF writers, pin-access check |
+| idulc/ | invariant, rule and cell tables, stick compiler, CDL and LEF writers, characteriser, Liberty, Verilog and datasheet writers, bench runner, pin-access and oxide rule checks |
 | cells/CELL/ | schematic (Hdl21 module) and stick diagram of each cell |
-| lef/, cdl/ | committed views, generated, rebuilt and compared in every sign-off run |
-| signoff/ | signoff configurations, the specification limits and the pending list |
-| doc/ | library description and design review |
-| tests/ | tests, with their inputs in tests/cases/ |
+| benches/ | SPICE benches of the specification rows, run by signoff and by the bench runner |
+| lef/, cdl/, lib/, verilog/ | committed views, generated, rebuilt and compared in every sign-off run |
+| signoff/ | signoff configurations, the locked specification and the pending list |
+| doc/ | library description, design review and the datasheets of doc/datasheets/ |
+| tests/ | unit tests with their inputs in tests/cases/, tests of what the build wrote in tests/built/, fault patches in tests/faults/ |
 | .ci/run | continuous integration |
