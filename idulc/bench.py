@@ -23,7 +23,6 @@ Exit 1 when any run fails, naming its point, and 2 on an unreadable input.
 import argparse
 import itertools
 import json
-import math
 import os
 import re
 import sys
@@ -52,9 +51,6 @@ KIT_PORTS = {"vdd": "VDDL", "iovdd": "VDDH", "vss": "VSS", "i": "A", "o": "Y"}
 
 # A figure's name ends in its unit. Other measures are steps towards one.
 UNITS = ("pct", "ps", "uw", "v")
-
-# ngspice only warns of these, and then computes on with a wrong value.
-WARNINGS = re.compile(r"(?m)^Warning(?: from checkvalid:|: (?:upper|lower) limit| : IC on non-existent node).*$")
 
 
 class BenchError(Exception):
@@ -234,46 +230,6 @@ def compose(cell, bench, point):
 
 
 # ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-def read_figures(text, names, temp):
-    """{name: value} of NAMES in ngspice's output TEXT of a run at TEMP.
-
-    A failed measure, an error or warning line, an analysis at another
-    temperature or none, and a figure that is missing, garbled, printed
-    twice or not finite each raise BenchError.
-    """
-    if failed := spice.failed(text):
-        raise BenchError(f"the measures {', '.join(failed)} failed")
-    for line in text.split("\n"):
-        if spice.ERRORS.search(line) or WARNINGS.search(line):
-            raise BenchError(f"ngspice: {line.strip()[:200]}")
-
-    temperatures = {float(value) for value in re.findall(rf"Doing analysis at TEMP = ({spice.NUMBER})", text)}
-    if not temperatures:
-        raise BenchError("ngspice ran no analysis")
-    if any(abs(value - temp) > 0.01 for value in temperatures):
-        raise BenchError(f"the deck ran at {', '.join(f'{value:g}' for value in sorted(temperatures))} C, not {temp:g} C")
-
-    figures = {}
-    for name in names:
-        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=(.*)$", text)
-        if not lines:
-            raise BenchError(f"ngspice printed no figure {name}")
-        if len(lines) > 1:
-            raise BenchError(f"ngspice printed the figure {name} {len(lines)} times")
-        value = re.fullmatch(rf"\s*({spice.NUMBER})\s*(?:(?:at|from|with|targ|trig)\s*=.*)?", lines[0])
-        if not value:
-            raise BenchError(f"the figure {name} is garbled: {lines[0].strip()[:80]!r}")
-        number = float(value[1])
-        if not math.isfinite(number):
-            raise BenchError(f"the figure {name} is {number}")
-        figures[name] = number
-    return figures
-
-
-# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -305,7 +261,7 @@ def run(job):
     """Run JOB and write its JSON. Returns its figures."""
     job.result.unlink(missing_ok=True)
     text, names = compose(job.cell, job.bench, job.point)
-    figures = read_figures(spice.run(text, job.folder), names, job.point.temp)
+    figures = spice.figures(spice.run(text, job.folder), names, job.point.temp)
     corner = job.point.corner
     record = {"cell":    job.cell,
               "bench":   job.bench,

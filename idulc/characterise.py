@@ -263,7 +263,7 @@ def _figure(value):
 def arc_tables(text, cell, arc, corner, timeline, slews=SLEWS_NS, loads=LOADS_PF):
     """The arc's tables from the ngspice output TEXT. A missing, failed or unsettled figure raises."""
     try:
-        found = spice.figures(text, arc_names(cell, arc, corner, slews, loads))
+        found = spice.figures(text, arc_names(cell, arc, corner, slews, loads), corner.temp)
     except SpiceError as error:
         raise CharacteriseError(f"{cell.name} {arc.name} at {corner.name}: {error}") from None
     high_in  = corner.volts(cell.pin(arc.related).domain)
@@ -359,7 +359,7 @@ def leakage_table(text, cell, corner):
     names = [f"p_{supply.lower()}_v{at}" for at in range(len(states(cell))) for supply in powered(corner)]
     names += [f"v_{pin.name.lower()}_v{at}" for at in range(len(states(cell))) for pin in cell.outputs]
     try:
-        found = spice.figures(text, names)
+        found = spice.figures(text, names, corner.temp)
     except SpiceError as error:
         raise CharacteriseError(f"{cell.name} leakage at {corner.name}: {error}") from None
     table = []

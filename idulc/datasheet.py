@@ -12,14 +12,14 @@ from the locked specification.
 """
 
 import json
-import re
 import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from idulc import cells
+from idulc import cells, liberty
+from idulc.liberty import LibertyError
 
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -115,19 +115,14 @@ def figure(result, name):
 
 def capacitance(lib, cell, pin):
     """Input capacitance of PIN of CELL in the Liberty file LIB, in fF."""
-    path = Path(lib)
-    if not path.is_file():
-        raise DatasheetError(f"Liberty file not found: {path}")
-    text = path.read_text()
-    start = re.search(rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)", text)
-    unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
-    if not start or not unit:
-        raise DatasheetError(f"{path}: no cell {cell} or no capacitive_load_unit")
-    scale = float(unit[1]) * {"pf": 1e3, "ff": 1.0}.get(unit[2].lower(), 0)
-    found = re.search(rf"\bpin\s*\(\s*\"?{pin}\"?\s*\)\s*\{{(.*?)\bcapacitance\s*:\s*([\d.eE+-]+)", text[start.end():], re.S)
-    if not found or not scale:
-        raise DatasheetError(f"{path}: no capacitance of {cell}/{pin}")
-    return float(found[2]) * scale
+    try:
+        library = liberty.read(lib)
+        scale, unit = library.get("capacitive_load_unit", [None, None])
+        femtofarads = float(scale) * {"pf": 1e3, "ff": 1.0}[unit.lower()]
+        group = next(one for one in library.all("cell") if one.name == cell)
+        return float(next(one for one in group.all("pin") if one.name == pin).get("capacitance")) * femtofarads
+    except (LibertyError, KeyError, TypeError, ValueError, AttributeError, StopIteration) as error:
+        raise DatasheetError(f"{lib}: no capacitance of {cell}/{pin} in fF ({error!r})") from None
 
 
 def limits(path=LIMITS):

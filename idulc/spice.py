@@ -24,6 +24,8 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"is not a valid .* line, ignored|no such command|Too (few|many) parameters|too (few|many) args", re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!)|^(\w+)\s*=\s*failed\s*$",
                     re.I | re.M)
+# ngspice only warns of these, and then computes on with a wrong value.
+WARNINGS = re.compile(r"(?m)^Warning(?: from checkvalid:|: (?:upper|lower) limit| : IC on non-existent node).*$")
 VALUE  = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|at\b|from\b|with\b|targ\b|trig\b)", re.M)
 
 
@@ -117,17 +119,37 @@ def values(text):
     return found
 
 
-def figures(text, names):
-    """{name: its last value} of NAMES. A missing, failed or non-finite figure raises."""
-    lost = [name for name in failed(text) if name in names]
-    if lost:
+def figures(text, names, temp=None):
+    """{name: value} of NAMES in ngspice's output TEXT.
+
+    A failed measure, an error or warning line, no analysis, an analysis at
+    another temperature than TEMP (where given), and a figure that is
+    missing, garbled, printed twice or not finite each raise.
+    """
+    if lost := failed(text):
         raise SpiceError(f"the measures {', '.join(lost)} failed")
-    found, result = values(text), {}
+    for line in text.split("\n"):
+        if ERRORS.search(line) or WARNINGS.search(line):
+            raise SpiceError(f"ngspice: {line.strip()[:200]}")
+
+    temperatures = {float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)}
+    if not temperatures:
+        raise SpiceError("ngspice ran no analysis")
+    if temp is not None and any(abs(value - temp) > 0.01 for value in temperatures):
+        raise SpiceError(f"the deck ran at {', '.join(f'{value:g}' for value in sorted(temperatures))} C, not {temp:g} C")
+
+    found = {}
     for name in names:
-        if name not in found:
+        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=(.*)$", text)
+        if not lines:
             raise SpiceError(f"ngspice printed no figure {name}")
-        value = found[name][-1]
-        if not math.isfinite(value):
-            raise SpiceError(f"the figure {name} is {value}")
-        result[name] = value
-    return result
+        if len(lines) > 1:
+            raise SpiceError(f"ngspice printed the figure {name} {len(lines)} times")
+        value = re.fullmatch(rf"\s*({NUMBER})\s*(?:(?:at|from|with|targ|trig)\s*=.*)?", lines[0])
+        if not value:
+            raise SpiceError(f"the figure {name} is garbled: {lines[0].strip()[:80]!r}")
+        number = float(value[1])
+        if not math.isfinite(number):
+            raise SpiceError(f"the figure {name} is {number}")
+        found[name] = number
+    return found

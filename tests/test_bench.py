@@ -10,6 +10,7 @@ import pytest
 
 from idulc import bench, cells, spice
 from idulc.bench import BenchError
+from idulc.spice import SpiceError
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "bench"
@@ -36,14 +37,14 @@ def deck(name):
 # ----------------------------------------------------------------------------
 
 def test_good_transient_output_gives_every_figure():
-    figures = bench.read_figures(read("transient_good.log"), TRANSIENT_FIGURES, 25.0)
+    figures = spice.figures(read("transient_good.log"), TRANSIENT_FIGURES, 25.0)
     assert list(figures) == TRANSIENT_FIGURES
     assert figures["rise_ps"] == 446.606 and figures["power_uw"] == 89.7524
     assert figures["y_low_pct"] == 4.92126e-09
 
 
 def test_good_sweep_output_gives_the_lowest_vddl():
-    assert bench.read_figures(read("lowest_good.log"), ["vddl_v"], 25.0) == {"vddl_v": 0.85}
+    assert spice.figures(read("lowest_good.log"), ["vddl_v"], 25.0) == {"vddl_v": 0.85}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -58,24 +59,24 @@ def test_good_sweep_output_gives_the_lowest_vddl():
     ("transient_hot.log",      "ran at 125 C, not 25 C"),
 ])
 def test_bad_transient_output_fails(log, message):
-    with pytest.raises(BenchError, match=re.escape(message)):
-        bench.read_figures(read(log), TRANSIENT_FIGURES, 25.0)
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        spice.figures(read(log), TRANSIENT_FIGURES, 25.0)
 
 
 def test_sweep_output_without_an_analysis_fails():
-    with pytest.raises(BenchError, match="ran no analysis"):
-        bench.read_figures(read("lowest_no_analysis.log"), ["vddl_v"], 25.0)
+    with pytest.raises(SpiceError, match="ran no analysis"):
+        spice.figures(read("lowest_no_analysis.log"), ["vddl_v"], 25.0)
 
 
 def test_empty_output_fails():
-    with pytest.raises(BenchError, match="ran no analysis"):
-        bench.read_figures("", ["vddl_v"], 25.0)
+    with pytest.raises(SpiceError, match="ran no analysis"):
+        spice.figures("", ["vddl_v"], 25.0)
 
 
 def test_a_figure_that_is_a_prefix_of_another_is_read_alone():
     text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nrise_200f_ps = 1.3e+03\n"
-    with pytest.raises(BenchError, match="no figure rise_ps"):
-        bench.read_figures(text, ["rise_ps"], 25.0)
+    with pytest.raises(SpiceError, match="no figure rise_ps"):
+        spice.figures(text, ["rise_ps"], 25.0)
 
 
 # ----------------------------------------------------------------------------
@@ -253,7 +254,7 @@ def test_failed_run_exits_non_zero_naming_its_point(tmp_path, monkeypatch, capsy
 
 def simulate(name, cell_files, tmp_path):
     text = spice.compose(TYPICAL, deck(name), cell_files)
-    return bench.read_figures(spice.run(text, tmp_path / "run"), bench.figure_names(deck(name)), 25.0)
+    return spice.figures(spice.run(text, tmp_path / "run"), bench.figure_names(deck(name)), 25.0)
 
 
 def test_transient_power_is_the_supplies_and_the_load(tmp_path):

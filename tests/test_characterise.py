@@ -163,7 +163,7 @@ def test_input_capacitance_is_charge_over_swing():
 @pytest.mark.parametrize("log, message", [
     ("arc_failed.log",    "cell_fall_s0l1 failed"),
     ("arc_truncated.log", "no figure v_y_rise_s0l0"),
-    ("arc_garbled.log",   "no figure cell_rise_s0l1"),
+    ("arc_garbled.log",   "figure cell_rise_s0l1 is garbled"),
     ("arc_missing.log",   "no figure q_vddh_fall_s0l1"),
     ("arc_unsettled.log", "Y is 3.1 V at the end of its rise window"),
 ])

@@ -78,9 +78,13 @@ def test_missing_or_garbled_result_fails(tmp_path, damage):
         datasheet.write(SHEET, folder, libs(tmp_path), "a test run", datasheet.limits())
 
 
-def test_liberty_without_unit_fails():
+@pytest.mark.parametrize("lib", ["no_unit.lib", "no_pin.lib", "absent.lib", "result.json"])
+def test_liberty_without_unit_or_pin_fails(lib):
     with pytest.raises(DatasheetError):
-        datasheet.capacitance(CASES / "no_unit.lib", "idulc_levelup_1", "A")
+        datasheet.capacitance(CASES / lib, "idulc_levelup_1", "A")
+
+
+def test_liberty_capacitance_in_ff():
     assert datasheet.capacitance(CASES / "cap.lib", "idulc_levelup_1", "A") == pytest.approx(27.1)
 
 

@@ -21,9 +21,9 @@ def read(name):
 # Figures
 # ----------------------------------------------------------------------------
 
-def test_figures_take_the_last_value():
-    found = spice.figures(read("good.log"), ["rise_ps", "fall_ps", "power_uw"])
-    assert found == {"rise_ps": 3.963967e-10, "fall_ps": 4.179631e-10, "power_uw": 87.34}
+def test_figures_are_read():
+    found = spice.figures(read("good.log"), ["rise_ps", "fall_ps"], 25.0)
+    assert found == {"rise_ps": 3.963967e-10, "fall_ps": 4.179631e-10}
 
 
 def test_every_value_is_kept():
@@ -32,10 +32,11 @@ def test_every_value_is_kept():
 
 @pytest.mark.parametrize("log, names, message", [
     ("failed.log",  ["rise_ps", "fall_ps"], "fall_ps failed"),
-    ("garbled.log", ["rise_ps"],            "no figure rise_ps"),
-    ("garbled.log", ["fall_ps"],            "no figure fall_ps"),
-    ("nan.log",     ["rise_ps"],            "no figure rise_ps"),
+    ("garbled.log", ["rise_ps"],            "figure rise_ps is garbled"),
+    ("garbled.log", ["fall_ps"],            "figure fall_ps is garbled"),
+    ("nan.log",     ["rise_ps"],            "figure rise_ps is garbled"),
     ("good.log",    ["delay_ps"],           "no figure delay_ps"),
+    ("good.log",    ["power_uw"],           "figure power_uw 2 times"),
 ])
 def test_missing_failed_or_garbled_figure_fails(log, names, message):
     with pytest.raises(SpiceError, match=message):
@@ -64,6 +65,11 @@ def test_unknown_process_fails():
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+def test_analysis_at_another_temperature_fails():
+    with pytest.raises(SpiceError, match="ran at 25 C, not 125 C"):
+        spice.figures(read("good.log"), ["rise_ps"], 125.0)
+
 
 def test_run_reads_a_figure(tmp_path):
     deck = spice.compose(CORNER, "t\nV1 a 0 {vddh}\nR1 a 0 1k\n.op\n.control\nrun\necho current_a = $&i(V1)\n.endc")

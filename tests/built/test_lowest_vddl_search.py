@@ -15,7 +15,7 @@ step of 10 mV plus that 2 mV.
 import json
 from pathlib import Path
 
-from idulc import bench, cells, spice
+from idulc import cells, spice
 
 ROOT       = Path(__file__).resolve().parent.parent.parent
 DECK       = ROOT / "tests" / "cases" / "bench" / "one_vddl.sp"
@@ -34,7 +34,7 @@ def works(vddl, folder):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
     corner = cells.corner(TYPICAL)
     text = spice.compose(corner, DECK.read_text(), [NETLIST], vddl=vddl, title=f"one VDDL {vddl:.4f}")
-    levels = bench.read_figures(spice.run(text, folder / f"vddl_{vddl:.4f}"), LEVELS, corner.temp)
+    levels = spice.figures(spice.run(text, folder / f"vddl_{vddl:.4f}"), LEVELS, corner.temp)
     high = min(levels["y_high_first_v"], levels["y_high_second_v"])
     low  = max(levels["y_low_first_v"], levels["y_low_second_v"])
     return high >= 0.95 * corner.vddh and low <= 0.05 * corner.vddh
