@@ -8,7 +8,9 @@
 #             oxides, runs the benches, places and routes the central block,
 #             and runs signoff on what it has built
 
-CELLS    := idulc_levelup_1 idulc_leveldown_1
+CELLS    := idulc_levelup_1 idulc_leveldown_1 idulc_universal_1
+# Cells with Liberty and Verilog so far. The others stand in signoff/pending.
+TIMED    := idulc_levelup_1 idulc_leveldown_1
 CORNERS  := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 TYPICAL  := typ_1p20V_3p30V_25C
 PYTHON   := python3
@@ -27,9 +29,9 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 CDL       := $(CELLS:%=build/cdl/%.cdl)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/idulc_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHARACTER := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+CHARACTER := $(foreach corner,$(CORNERS),$(TIMED:%=build/char/$(corner)/%.json))
 LIB       := $(CORNERS:%=build/lib/idulc_%.lib)
-VERILOG   := $(CELLS:%=build/verilog/%.v)
+VERILOG   := $(TIMED:%=build/verilog/%.v)
 SOURCES   := idulc/invariants.py idulc/rules.py idulc/layers.py
 TABLES    := idulc/cells.py signoff/idulc.corners.toml
 
@@ -58,7 +60,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
         echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .SECONDEXPANSION:
-.PHONY: all views build test pytest built pinaccess oxide benches datasheets \
+.PHONY: all views build drawn test pytest built pinaccess oxide benches datasheets \
         block signoff pending setup clean
 
 # ----------------------------------------------------------------------------
@@ -76,6 +78,9 @@ views: build benches
 	$(MAKE) --no-print-directory datasheets
 
 build: $(GDS) $(CDL) $(LEF) $(EXTRACTED) $(LIB) $(VERILOG)
+
+# The views that signoff's drawn checks read, for the fault select_swapped.
+drawn: $(GDS) $(CDL) $(LEF)
 
 build/gds/%.gds: cells/$$*/$$*.stick idulc/stick.py $(SOURCES) $(KIT_FILES) | $(STAMPS)
 	$(TOOLS) -m idulc.stick $< $@
@@ -97,7 +102,7 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 build/char/%.json: build/extracted/$$(notdir $$*).spice idulc/characterise.py $(TABLES) | $(STAMPS)
 	$(TOOLS) -m idulc.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) $< $@
 
-build/lib/idulc_%.lib: $$(foreach cell,$$(CELLS),build/char/$$*/$$(cell).json) idulc/liberty.py $(TABLES) \
+build/lib/idulc_%.lib: $$(foreach cell,$$(TIMED),build/char/$$*/$$(cell).json) idulc/liberty.py $(TABLES) \
                        $(SOURCES) $(KIT_FILES) | $(STAMPS)
 	$(TOOLS) -m idulc.liberty $* $@ $(filter build/char/%.json,$^)
 

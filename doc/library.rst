@@ -391,6 +391,19 @@ Rails
    their pin shapes and labels, whether or not a ``rail`` statement reaches
    them. The cell's prBoundary is the site.
 
+Minimum area
+   A lone via landing or poly contact is smaller than the kit's minimum
+   area (M1.d, M2.d). Each such piece of Metal1 or Metal2 is lengthened to
+   the area along its layer's routing direction, on both sides, then on
+   one side alone, then the same across the direction. The compiler takes
+   the first shape that keeps the kit's space (M1.b, M2.b) from every other
+   shape, the net's own pieces included, and fails with the statement's
+   line where no shape has room.
+
+Merged implant
+   pSD gaps and notches narrower than pSD.b, as between two PMOS strips one
+   column apart, are closed, so that the strips share one implant.
+
 The compiler also rejects strips and ties whose active areas overlap or
 touch, two nets that touch on one layer, poly that crosses diffusion
 outside a gate, a poly contact too near its strip, a strip too narrow for a
@@ -399,6 +412,8 @@ the statement that drew it, so each of these messages names the file and
 the lines involved. The tests in ``tests/test_stick.py`` plant overlapping
 and touching strips, touching nets, stray poly, a poly contact too near its
 strip, and the n-well margin, n-well space and thick-oxide faults above.
+They also show a lone via grown to the minimum area, a via hemmed in on
+every side that fails, and two close PMOS strips that share one implant.
 The compiler checks that shapes of different nets do not touch, not that
 they keep the kit's spacing, which is left to signoff's drc check.
 
@@ -446,6 +461,10 @@ their rules are given below.
      - V2.c, V2.c1
    * - Metal2 landing length under a Via2, at least the minimum area
      - M2.d
+   * - minimum area of a Metal1 or Metal2 piece, and the space it keeps
+     - M1.d, M2.d, M1.b, M2.b
+   * - widest pSD gap that is closed
+     - pSD.b
    * - n-well enclosure of PMOS active, lv and hv
      - NW.c, NW.c1
    * - n-well enclosure of n-tap active, lv and hv
@@ -768,8 +787,8 @@ benches, the power-sequencing states among them.
 5.4 idulc_universal_1
 ~~~~~~~~~~~~~~~~~~~~~
 
-idulc_universal_1 is not built. It is built on the area-optimal topology of
-the reference paper, section 4.2. A transmission-gate switch sits ahead of
+idulc_universal_1 is built on the area-optimal topology of the reference
+paper, section 4.2. A transmission-gate switch sits ahead of
 each converter, and the cell has two outputs, YH for up-conversion and YL
 for down-conversion. Each converter has its own input, AL on the core side
 and AH on the pad side, because one pin cannot carry two swings in Liberty
@@ -844,6 +863,79 @@ Mode rows (case 5)
 The architecture, section 4.3, still describes only the settling of the
 enable from 0 V and a bench that ramps VDDL up. The rules above replace
 that part.
+
+The schematic ``cells/idulc_universal_1/schematic.py`` has 73 transistors,
+27 thin-oxide and 46 thick-oxide, against the 24 of the reference paper's
+universal converter. The difference is the price of the rules above and of
+the power sequencing of section 2.4. The blocks of the cell are given
+below.
+
+.. list-table:: Blocks of idulc_universal_1
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Block
+     - Devices
+     - Function
+   * - Select decoder on VDDL
+     - 14 lv
+     - Inverters of S0 and S1, pass-gate decoders that make UPB and DOWNB,
+       and inverters that make the core-side enables UP and DOWN. A pass
+       gate leaves no node between two series devices that are both off.
+   * - Enable level-ups on VDDH
+     - 8 hv
+     - One cross-coupled level-up for each enable, making UP_HIGH,
+       UP_HIGHB, DOWN_HIGH and DOWN_HIGHB.
+   * - Up path
+     - 5 lv, 8 hv
+     - The lv switch on AL with its hold, the input inverter, the
+       cross-coupled level-up of idulc_levelup_1, and the three-state
+       inverter on VDDH that drives YH. Its enable devices sit at the
+       rails, so that no inner node of the output stage switches with the
+       data.
+   * - Down path
+     - 7 lv, 7 hv
+     - The hv switch on AH with its hold, the input inverter on VDDH, the
+       level-down of idulc_leveldown_1 with its loads on VDDL, and the YL
+       gate, a NOR of DOWNB and the level-down's node on VDDL.
+   * - VDDL sense
+     - 10 hv
+     - The bias chain and mirror of idulc_levelup_1, which make VDDL_OFF
+       while VDDL is off, and the three NMOS that VDDL_OFF turns on. These
+       force both pad-side enables off and the up converter's output low,
+       so that YH is released whatever the enables held before.
+   * - VDDH sense
+     - 1 lv, 13 hv
+     - An inverter of VDDH on VDDL that makes VDDH_OFF, an hv PMOS gated by
+       VDDH that holds the level-down's node at VDDL, and the clears and
+       equalizers that VDDH_OFF turns on, which take every pad-side node to
+       VSS while VDDH is off.
+
+The stick diagram ``cells/idulc_universal_1/idulc_universal_1.stick`` puts
+every thin-oxide device left of x 27.25 um and every hv device right of
+it, so that one thick-oxide box covers the hv devices. From left to right
+the cell holds the select decoder, the YL gate with the level-down's loads,
+and the up switch with its input inverter on the thin-oxide side, then the
+pull-downs of both converters, the up converter's loads, the output
+three-state inverter, the enable level-ups, the down switch with its
+input inverter, the force and equalize devices and the VDDL sense. The up
+switch ends the thin-oxide side and the up converter's pull-downs begin the
+thick-oxide side, so that the switch's outputs UP_A and UP_AB stay short.
+A first floorplan, with the up converter at the far end of the cell, put
+about four times as much wiring on them and missed the specification's YH
+delay limits at every corner. A first output stage, an inverter followed by
+a transmission gate, switched its inner node with the data and missed the
+up-mode power limits. Both were measured with a scratch transient bench on
+the extracted netlist, which the characterisation replaces.
+
+The VDDL well holds the thin-oxide PMOS and the two hv PMOS of the VDDH
+sense, and the VDDH well starts NW.b1 further right. Each device reaches
+the channel between the rows on an access track, y 4.83 um for the NMOS
+row and 7.77 um for the PMOS row, and Metal2 drops to a channel track.
+Tracks below the NMOS row carry the converters' inputs and the two sense
+nets, and tracks above the PMOS row carry the select enables past the
+converters. The pins are S0 at x 2.25 um, S1 at 3.25 um, YL at 15.75 um,
+AL at 22.75 um, YH at 38.75 um and AH at 55.75 um, each on Metal2.
 
 5.5 idulc_universal_dox_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~

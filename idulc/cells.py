@@ -10,7 +10,7 @@ typed twice.
 """
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT         = Path(__file__).resolve().parent.parent
@@ -39,6 +39,7 @@ class Cell:
     pins: tuple
     function: dict          # output pin: Liberty function
     shifter: str = ""       # LH, HL or HH for a level shifter, else empty
+    three_state: dict = field(default_factory=dict)    # output pin: Liberty three_state
 
     @property
     def inputs(self):
@@ -67,6 +68,14 @@ CELLS = {
         pins     = (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDL")),
         function = {"Y": "A"},
         shifter  = "HL",
+    ),
+    "idulc_universal_1": Cell(
+        name        = "idulc_universal_1",
+        pins        = (Pin("AL", "input", "VDDL"), Pin("AH", "input", "VDDH"),
+                       Pin("S0", "input", "VDDL"), Pin("S1", "input", "VDDL"),
+                       Pin("YH", "output", "VDDH"), Pin("YL", "output", "VDDL")),
+        function    = {"YH": "AL", "YL": "(AH & S0 & !S1)"},
+        three_state = {"YH": "!(S1 & !S0)"},
     ),
 }
 

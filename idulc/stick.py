@@ -242,6 +242,10 @@ class Dimensions:
         self.via2_metal2    = rule("V2.c")
         self.via2_endcap2   = rule("V2.c1")
         self.metal2_area    = rule("M2.d")
+        self.metal1_min     = rule("M1.d")
+        self.metal1_space   = rule("M1.b")
+        self.metal2_space   = rule("M2.b")
+        self.select_space   = rule("pSD.b")
         self.well_p   = {"lv": rule("NW.c"), "hv": rule("NW.c1")}
         self.well_tie = {"lv": rule("NW.e"), "hv": rule("NW.e1")}
         self.well_space     = rule("NW.b1")
@@ -489,9 +493,61 @@ class Compiler:
                     self.line = statement.line
                     self.compile(statement)
         self.line = None
+        self.grow("Metal1", self.size.metal1_min, self.size.metal1_space, horizontal=True)
+        self.grow("Metal2", self.size.metal2_area, self.size.metal2_space, horizontal=False)
         self.derived()
         self.validate()
         return self.draw()
+
+    # Minimum area
+    @staticmethod
+    def room(box, need, gap, others, horizontal):
+        """BOX lengthened to the area NEED along one axis, keeping GAP from OTHERS, or None."""
+        across = box.height() if horizontal else box.width()
+        along = box.width() if horizontal else box.height()
+        step = 2 * int(GRID / DBU)
+        length = -(-need // across)
+        length = -(-length // step) * step
+        extra = max(0, length - along)
+        for low, high in ((extra // 2, extra - extra // 2), (extra, 0), (0, extra)):
+            grown = (db.Box(box.left - low, box.bottom, box.right + high, box.top) if horizontal
+                     else db.Box(box.left, box.bottom - low, box.right, box.top + high))
+            if db.Region(grown.enlarged(gap - 1, gap - 1)).interacting(others).is_empty():
+                return grown
+        return None
+
+    def grow(self, layer, area, space, horizontal):
+        """Lengthen each piece of LAYER under AREA along its routing direction.
+
+        A lone via landing or poly contact is smaller than the kit's minimum
+        area. Each such piece grows to the area along its layer's direction,
+        on both sides, then on one side alone, then the same across, and
+        takes the first shape that keeps SPACE from every other net. A piece
+        with no such room fails.
+        """
+        need = int((area / DBU / DBU).to_integral_value(rounding="ROUND_CEILING"))
+        gap = int(space / DBU)
+        for net, region in sorted(self.nets.get(layer, {}).items()):
+            others = db.Region()
+            for other, shapes in self.nets[layer].items():
+                if other != net:
+                    others += shapes
+            pieces = list(region.merged().each())
+            for piece in pieces:
+                if piece.area() >= need:
+                    continue
+                box = piece.bbox()
+                # The net's other pieces count as obstacles too, because a
+                # piece grown to within the space of its own net is a notch.
+                near = others + db.Region([other for other in pieces if other != piece])
+                grown = self.room(box, need, gap, near, horizontal) or self.room(box, need, gap, near, not horizontal)
+                if grown is None:
+                    line = self.first(layer, lambda shape: not (shape & db.Region(box)).is_empty(), net)
+                    raise StickError(f"{self.at(line)}: {layer} of {net} near ({box.center().x * DBU}, "
+                                     f"{box.center().y * DBU}) is under its minimum area and has no room to grow")
+                line = self.first(layer, lambda shape: not (shape & db.Region(box)).is_empty(), net)
+                region.insert(grown)
+                self.drawn.append(Drawn(layer, net, line, _region(grown)))
 
     def compile(self, statement):
         fields = statement.fields
@@ -590,6 +646,11 @@ class Compiler:
             return layout.layer(*number(name, purpose))
 
         for name, region in self.plain.items():
+            if name == "pSD":
+                # Close gaps and notches under pSD.b, as between two PMOS
+                # strips one column apart, so that their implants merge.
+                close = int(-(-self.size.select_space / 2 // GRID) * GRID / DBU)
+                region = region.merged().sized(close).sized(-close)
             cell.shapes(layer(name)).insert(region.merged())
         for name, nets in self.nets.items():
             for region in nets.values():

@@ -229,3 +229,32 @@ def test_missing_kit_file_fails_the_build(tmp_path, path):
     done = make(tree, kit, BUILT[0])
     assert done.returncode != 0
     assert path.name in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Minimum area and merged implants
+# ----------------------------------------------------------------------------
+
+def test_lone_via_grows_to_the_minimum_area():
+    layout = compile_file(CASES / "area_lone_via.stick")
+    metal1 = region(layout, "Metal1").merged()
+    smallest = min(piece.area() for piece in metal1.each()) * 1e-6
+    assert smallest >= float(rules.rule("M1.d"))
+    assert metal1.space_check(int(rules.rule("M1.b") * 1000)).is_empty()
+    metal2 = region(layout, "Metal2").merged()
+    assert min(piece.area() for piece in metal2.each()) * 1e-6 >= float(rules.rule("M2.d"))
+
+
+def test_hemmed_in_via_names_its_line():
+    with pytest.raises(StickError, match=r"area_no_room.stick:3: Metal1 of A near \(2.250, 4.830\) "
+                                         r"is under its minimum area and has no room to grow"):
+        compile_file(CASES / "area_no_room.stick")
+
+
+def test_close_pmos_strips_share_one_implant():
+    layout = compile_file(CASES / "select_merge.stick")
+    implant = region(layout, "pSD").merged()
+    space = int(rules.rule("pSD.b") * 1000)
+    assert implant.count() == 1
+    assert implant.space_check(space).is_empty()
+    assert implant.notch_check(space).is_empty()

@@ -2,8 +2,10 @@
 // central.v  Central block netlist around the central idulc cells
 // ----------------------------------------------------------------------------
 // The launch flop drives idulc_levelup_1 to the pad side, and the capture
-// flop takes idulc_leveldown_1 back from it. The stdcells run on VDDL and
-// VSS. reset is active high and is inverted for the flops' RESET_B.
+// flop takes idulc_leveldown_1 back from it. The same launch flop drives AL
+// of idulc_universal_1, whose select bits come from the core pins, and a
+// second capture flop takes its YL. The stdcells run on VDDL and VSS. reset
+// is active high and is inverted for the flops' RESET_B.
 
 module idulc_central (
     input  clock,
@@ -12,6 +14,11 @@ module idulc_central (
     output data_out,
     output pad_out,
     input  pad_in,
+    input  select_0,
+    input  select_1,
+    output data_out_universal,
+    output pad_universal_out,
+    input  pad_universal_in,
     inout  VDDL,
     inout  VDDH,
     inout  VSS,
@@ -22,6 +29,7 @@ module idulc_central (
     wire launched;
     wire returned;
     wire captured;
+    wire returned_universal;
 
     // Reset
     sg13g2_inv_1 reset_inverter (
@@ -48,6 +56,18 @@ module idulc_central (
 
     sg13g2_dfrbp_1 capture (
         .CLK(clock), .D(returned), .RESET_B(reset_low), .Q(captured), .Q_N(),
+        .VDD(VDDL), .VSS(VSS)
+    );
+
+    // Universal converter, both ways
+    idulc_universal_1 universal (
+        .AL(launched), .AH(pad_universal_in), .S0(select_0), .S1(select_1),
+        .YH(pad_universal_out), .YL(returned_universal),
+        .VDDL(VDDL), .VDDH(VDDH), .VSS(VSS), .VBB(VBB)
+    );
+
+    sg13g2_dfrbp_1 capture_universal (
+        .CLK(clock), .D(returned_universal), .RESET_B(reset_low), .Q(data_out_universal), .Q_N(),
         .VDD(VDDL), .VSS(VSS)
     );
 

@@ -44,9 +44,9 @@ set strap_layer   Metal4
 set strap_width   1.00
 set strap_spacing 4.00
 set strap_offset  18.25
-set core_pins     {clock reset data_in data_out}
-set pad_pins      {pad_out {levelup Y} pad_in {leveldown A}}
-set columns_of    {levelup 0 leveldown 1}
+set core_pins     {clock reset data_in data_out select_0 select_1 data_out_universal}
+set pad_pins      {pad_out {levelup Y} pad_in {leveldown A} pad_universal_out {universal YH} pad_universal_in {universal AH}}
+set columns_of    {levelup 0 leveldown 1 universal 2}
 set router_seed   42
 set columns       [expr {[llength $columns_of] / 2}]
 
