@@ -937,6 +937,12 @@ nets, and tracks above the PMOS row carry the select enables past the
 converters. The pins are S0 at x 2.25 um, S1 at 3.25 um, YL at 15.75 um,
 AL at 22.75 um, YH at 38.75 um and AH at 55.75 um, each on Metal2.
 
+The fault ``select_swapped`` of ``signoff/central.toml`` plants the patch
+``tests/faults/select_swapped.patch``, which swaps the nets S0 and S1 in
+every statement of the stick diagram. The compiler accepts the swapped
+diagram, because the renaming is consistent, and signoff's lvs check finds
+the select gates wired differently from the schematic.
+
 5.5 idulc_universal_dox_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1028,20 +1034,20 @@ generated are given below.
      - ``idulc/cdl.py`` in the Hdl21 environment ``.venv/hdl21``, because
        the CDL netlister of vlsirtools 7.0.0 raises NotImplementedError. It
        writes the kit's CDL form with a ``*.PININFO`` line.
-     - Written for idulc_levelup_1 and idulc_leveldown_1 and committed in
-       ``cdl/``.
+     - Written for idulc_levelup_1, idulc_leveldown_1 and idulc_universal_1
+       and committed in ``cdl/``.
    * - Layout (GDS)
      - stick diagram
      - the stick compiler ``idulc/stick.py`` (section 4)
-     - Written for idulc_levelup_1 and idulc_leveldown_1 into
-       ``build/gds/``. It is not committed.
+     - Written for idulc_levelup_1, idulc_leveldown_1 and idulc_universal_1
+       into ``build/gds/``. It is not committed.
    * - LEF
      - layout and CDL
      - ``idulc/lef.py``, from the pin, label and metal shapes of the GDS
        and the pin directions of the CDL. It also writes the site LEF
        ``idulc_site.lef`` from the invariant table.
-     - Written for idulc_levelup_1, idulc_leveldown_1 and the site,
-       committed in ``lef/``.
+     - Written for idulc_levelup_1, idulc_leveldown_1, idulc_universal_1 and
+       the site, committed in ``lef/``.
    * - Extracted netlist
      - layout
      - ``signoff extract signoff/central.toml``, the netlist that signoff's
@@ -1052,7 +1058,9 @@ generated are given below.
      - the characteriser ``idulc/characterise.py`` and the Liberty writer
        ``idulc/liberty.py`` (section 6.1)
      - Written for idulc_levelup_1 and idulc_leveldown_1 at the three
-       corners, committed in ``lib/``.
+       corners, committed in ``lib/``. idulc_universal_1 is not
+       characterised yet, and its Liberty, Verilog and datasheet stand on
+       the pending list.
    * - Verilog
      - typical Liberty
      - ``idulc/verilog.py`` (section 6.2)
@@ -1299,8 +1307,9 @@ missing kit file. A pin with too few access points lists each lost point
 and what blocks it.
 
 ``make test`` runs the check on every LEF just built. On the LEFs of
-idulc_levelup_1 and idulc_leveldown_1 it judges the four signal pins, A and
-Y of each, and reports no finding. The fault ``pin_off_grid`` of
+idulc_levelup_1, idulc_leveldown_1 and idulc_universal_1 it judges the ten
+signal pins, A and Y of the first two and AL, AH, S0, S1, YH and YL of the
+third, and reports no finding. The fault ``pin_off_grid`` of
 ``signoff/central.toml`` patches the stick compiler so that it draws the
 pin Y of idulc_leveldown_1 0.10 um right of its track. signoff applies the
 patch to a copy of the project, where ``make pinaccess`` rebuilds the layout
@@ -1325,7 +1334,8 @@ the check and OpenROAD find the same three points each. On the test cases
 that OpenROAD could compare, no point that the check counts is one that
 OpenROAD can't use, and the check is the stricter in a few, such as two
 identical pins, which OpenROAD accepts. The file names the command and
-commit that wrote it.
+commit that wrote it. The study was run before idulc_universal_1 was drawn,
+and its pins are not in it.
 
 7.2 Oxide rule check
 ~~~~~~~~~~~~~~~~~~~~
@@ -1400,11 +1410,11 @@ below.
    * - File
      - Contents
    * - ``signoff/central.toml``
-     - The central cells as they are built, now idulc_levelup_1 and
-       idulc_leveldown_1, with paths into ``build/``, the Liberty files of
-       each corner, the benches, the committed views to compare and the
-       faults ``hv_to_lv`` and ``pin_off_grid``, and the central block
-       (section 8.4). It includes ``signoff/central.limits.toml``.
+     - The central cells as they are built, now idulc_levelup_1,
+       idulc_leveldown_1 and idulc_universal_1, with paths into ``build/``,
+       the Liberty files of each corner, the benches, the committed views to
+       compare, the faults ``hv_to_lv``, ``pin_off_grid`` and
+       ``select_swapped``, and the central block (section 8.4). It includes ``signoff/central.limits.toml``.
    * - ``signoff/idulc.toml``
      - The other seven cells and the GPIO slice. It is not written yet. It
        will include ``signoff/idulc.limits.toml``.
@@ -1551,17 +1561,21 @@ route in a real block. Its netlist ``blocks/central/central.v`` holds the
 central cells drawn so far and sg13g2_stdcell cells around them. A launch
 flip-flop drives A of idulc_levelup_1, whose Y is the block pin
 ``pad_out``. The block pin ``pad_in`` feeds A of idulc_leveldown_1, a
-capture flip-flop takes its Y, and a buffer drives ``data_out``. The
+capture flip-flop takes its Y, and a buffer drives ``data_out``. The same
+launch flip-flop drives AL of idulc_universal_1, whose select bits are the
+core pins ``select_0`` and ``select_1``. Its YH is the block pin
+``pad_universal_out``, its AH is ``pad_universal_in``, and a second capture
+flip-flop takes its YL to ``data_out_universal``. The
 standard cells run on VDDL and VSS, and the idulc cells on all four
 supplies.
 
 ``make block`` runs the flow ``blocks/central/flow.tcl`` in OpenROAD with
 one thread and a fixed router seed, and ``make test`` runs it as a stage of
 its own before signoff. The flow follows the architecture, section 2. It
-makes a floorplan of 160 um by 34.02 um with three standard-cell rows, one
+makes a floorplan of 240 um by 34.02 um with three standard-cell rows, one
 empty row above them, and the idulc row at y 18.90 um, a multiple of the
-track pitch. It deletes every idulc_site row, fixes the idulc cells at x 0
-and x 80 um, and makes the tracks of every layer from the invariant table
+track pitch. It deletes every idulc_site row, fixes the idulc cells at x 0,
+80 and 160 um, and makes the tracks of every layer from the invariant table
 through an include that ``blocks/central/invariants_tcl.py`` writes. The
 power grid joins the standard-cell rails and the idulc Metal3 tracks to the
 block's supply pins. The flow then places the standard cells, routes the
@@ -1573,5 +1587,4 @@ without a layout. ``tests/test_block.py`` tests the include and the merge.
 
 The ``[routed]`` section of ``signoff/central.toml`` names the block's ODB
 and merged layout. signoff's routed check confirms that the block uses each
-central cell as now drawn and runs the kit's DRC and LVS on it. When
-idulc_universal_1 is drawn, it joins the block at the next pad position.
+central cell as now drawn and runs the kit's DRC and LVS on it.

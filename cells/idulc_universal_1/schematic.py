@@ -54,10 +54,10 @@ UP_PULL_A      = IhpMosHvParams(w=5.88 * µ, l=0.45 * µ, ng=3)
 UP_PULL_AB     = IhpMosHvParams(w=3.92 * µ, l=0.45 * µ, ng=2)
 UP_LOAD_X      = IhpMosHvParams(w=0.60 * µ, l=0.40 * µ)
 UP_LOAD_XB     = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
-OUTPUT_N       = IhpMosHvParams(w=1.60 * µ, l=0.45 * µ)
-OUTPUT_P       = IhpMosHvParams(w=2.00 * µ, l=0.40 * µ, ng=2)
-ENABLE_N       = IhpMosHvParams(w=1.60 * µ, l=0.45 * µ)
-ENABLE_P       = IhpMosHvParams(w=2.00 * µ, l=0.40 * µ, ng=2)
+OUTPUT_N       = IhpMosHvParams(w=1.40 * µ, l=0.45 * µ)
+OUTPUT_P       = IhpMosHvParams(w=1.60 * µ, l=0.40 * µ, ng=2)
+ENABLE_N       = IhpMosHvParams(w=1.96 * µ, l=0.45 * µ)
+ENABLE_P       = IhpMosHvParams(w=2.40 * µ, l=0.40 * µ, ng=2)
 DOWN_PASS_N    = IhpMosHvParams(w=1.00 * µ, l=0.45 * µ)
 DOWN_PASS_P    = IhpMosHvParams(w=2.00 * µ, l=0.40 * µ, ng=2)
 DOWN_HOLD      = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
@@ -158,7 +158,8 @@ class idulc_universal_1:
 
     # YH driver, a three-state inverter. The enable devices sit at the rails,
     # so that DRIVE_P and DRIVE_N stay at their rail while YH switches, which
-    # saves the power of a switched inner node.
+    # saves the power of a switched inner node. The enable devices are the
+    # wider of each pair, because their gates do not switch with the data.
     enable_p                = HV_PMOS(ENABLE_P)(d=DRIVE_P, g=UP_HIGHB, s=VDDH, b=VDDH)
     output_p                = HV_PMOS(OUTPUT_P)(d=YH, g=UP_X, s=DRIVE_P, b=VDDH)
     output_n                = HV_NMOS(OUTPUT_N)(d=YH, g=UP_X, s=DRIVE_N, b=VSS)
