@@ -864,8 +864,8 @@ The architecture, section 4.3, still describes only the settling of the
 enable from 0 V and a bench that ramps VDDL up. The rules above replace
 that part.
 
-The schematic ``cells/idulc_universal_1/schematic.py`` has 73 transistors,
-27 thin-oxide and 46 thick-oxide, against the 24 of the reference paper's
+The schematic ``cells/idulc_universal_1/schematic.py`` has 74 transistors,
+27 thin-oxide and 47 thick-oxide, against the 24 of the reference paper's
 universal converter. The difference is the price of the rules above and of
 the power sequencing of section 2.4. The blocks of the cell are given
 below.
@@ -887,12 +887,13 @@ below.
      - One cross-coupled level-up for each enable, making UP_HIGH,
        UP_HIGHB, DOWN_HIGH and DOWN_HIGHB.
    * - Up path
-     - 5 lv, 8 hv
+     - 5 lv, 9 hv
      - The lv switch on AL with its hold, the input inverter, the
        cross-coupled level-up of idulc_levelup_1, and the three-state
        inverter on VDDH that drives YH. Its enable devices sit at the
        rails, so that no inner node of the output stage switches with the
-       data.
+       data, and a small PMOS holds the inner node of its PMOS pair at
+       VDDH while YH is released.
    * - Down path
      - 7 lv, 7 hv
      - The hv switch on AH with its hold, the input inverter on VDDH, the

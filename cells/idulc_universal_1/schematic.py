@@ -71,6 +71,7 @@ SENSE_N        = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
 SENSE_P        = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
 FORCE          = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
 CLEAR_HV       = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
+HOLD_DRIVE     = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
 
 
 @h.module
@@ -160,10 +161,13 @@ class idulc_universal_1:
     # so that DRIVE_P and DRIVE_N stay at their rail while YH switches, which
     # saves the power of a switched inner node. The enable devices are the
     # wider of each pair, because their gates do not switch with the data.
+    # A small PMOS holds DRIVE_P at VDDH while YH is released, so that the
+    # node is not left to leakage between two PMOS that are off.
     enable_p                = HV_PMOS(ENABLE_P)(d=DRIVE_P, g=UP_HIGHB, s=VDDH, b=VDDH)
     output_p                = HV_PMOS(OUTPUT_P)(d=YH, g=UP_X, s=DRIVE_P, b=VDDH)
     output_n                = HV_NMOS(OUTPUT_N)(d=YH, g=UP_X, s=DRIVE_N, b=VSS)
     enable_n                = HV_NMOS(ENABLE_N)(d=DRIVE_N, g=UP_HIGH, s=VSS, b=VSS)
+    hold_drive              = HV_PMOS(HOLD_DRIVE)(d=DRIVE_P, g=UP_HIGH, s=VDDH, b=VDDH)
 
     # Down switch and its hold
     down_pass_n             = HV_NMOS(DOWN_PASS_N)(d=DOWN_A, g=DOWN_HIGH, s=AH, b=VSS)
