@@ -52,10 +52,12 @@ The findings of the design review of the plan are given below.
      - serious
      - The converter has two inputs, AL on VDDL and AH on VDDH, each behind
        its own switch (the library description, section 5.4).
-     - signoff's logic and arcs checks on idulc_universal_1 at the typical
-       and slow corners, and the rows ``universal_1_down_yl_low`` and
-       ``universal_1_down_yl_high``. None exists yet. The universal
-       converter issue adds the cell, its Liberty and its benches.
+     - signoff's lvs check of idulc_universal_1, whose layout and schematic
+       have the two inputs, and the rows ``universal_1_down_yl_low`` and
+       ``universal_1_down_yl_high`` of the bench ``universal_1_modes``,
+       both judged by ``signoff run signoff/central.toml``. signoff's logic
+       and arcs checks on the cell come with its characterisation and stand
+       on the pending list until then.
    * - R2
      - With one input, the oxide bound of the pad-side input reached the
        up path's lv inverter through the up switch, so the oxide rule check
@@ -65,13 +67,13 @@ The findings of the design review of the plan are given below.
      - serious
      - With split inputs no path joins AH to an lv device. The up switch is
        lv and passes only AL.
-     - The oxide rule check on both universal converters, and the power-up
-       bench of the rows ``universal_1_vddl_off_yh_low`` and
-       ``universal_1_vddl_off_yh_high``, which ramps VDDL after VDDH. The
-       oxide rule check ``idulc/oxide.py`` exists and passes on the CDL and
-       extracted netlist of idulc_levelup_1, and the fault ``hv_to_lv``
-       shows that it fails an lv device on a VDDH net. The universal
-       converter issue runs it on idulc_universal_1 and adds the bench.
+     - The oxide rule check ``make oxide``, which passes on the CDL and the
+       extracted netlist of idulc_universal_1, and whose fault ``hv_to_lv``
+       shows that it fails an lv device on a VDDH net. The bench
+       ``universal_1_power_up`` ramps VDDL after VDDH and reports
+       ``lv_gate_overdrive_v``, the largest voltage across any lv device's
+       gate less VDDL, which ``tests/built/test_universal_overdrive.py``
+       judges. idulc_universal_dox_1 comes with the studies.
    * - R3
      - One converter could not serve both directions of a pad. Wired for
        up-conversion, down mode failed. Wired for down-conversion, up mode
@@ -82,11 +84,12 @@ The findings of the design review of the plan are given below.
        serves a bidirectional pad (bits 0 and 1 of the GPIO slice).
      - For the converter, the rows ``universal_1_block_yh_low``,
        ``universal_1_block_yh_high``, ``universal_1_down_yh_low`` and
-       ``universal_1_down_yh_high``, which pull YH to each rail, and the
-       Liberty capacitance of YH with its driver off. The universal
-       converter issue adds them. For the slice, the Icarus and ngspice
-       benches that switch up, down and block modes, which the GPIO slice
-       issue adds.
+       ``universal_1_down_yh_high`` of the bench ``universal_1_modes``,
+       which pulls YH to each rail, judged by ``signoff run
+       signoff/central.toml``. The Liberty capacitance of YH with its driver
+       off comes with the cell's characterisation. For the slice, the
+       Icarus and ngspice benches that switch up, down and block modes,
+       which the GPIO slice issue adds.
    * - R4
      - The off-grid pin fault could not be planted in a stick diagram,
        because the compiler puts every strap on a track. A moved strap stays
@@ -283,8 +286,10 @@ that cell.
        from up mode as well as up from 0 V, with YH pulled to each rail in
        turn.
      - The rows ``universal_1_vddl_off_yh_low`` and
-       ``universal_1_vddl_off_yh_high``. The universal converter issue adds
-       the cell and the bench.
+       ``universal_1_vddl_off_yh_high`` of the bench
+       ``universal_1_power_up``, judged by ``signoff run
+       signoff/central.toml``. The bench ramps VDDL down from up mode and up
+       from 0 V, at 1 us and 1 ms, with YH pulled to each rail.
    * - 2
      - The slice's ISO is made in a VDDL flip-flop and passed through
        idulc_levelup_1, whose latch state is not defined with VDDL off. Pad
@@ -317,8 +322,9 @@ that cell.
      - YL is gated by the core-side down enable in a gate powered from
        VDDL, so that YL is below 5 % of VDDL in block and up modes with
        VDDL up and VDDH off.
-     - The row ``universal_1_vddh_off_yl``. The universal converter issue
-       adds the cell and the bench.
+     - The row ``universal_1_vddh_off_yl`` of the bench
+       ``universal_1_power_up``, judged by ``signoff run
+       signoff/central.toml``.
    * - 5
      - The mode row required YL low in down mode, where the select table
        gives YL = AH, and never checked YL in up mode.
@@ -329,8 +335,9 @@ that cell.
      - The rows ``universal_1_block_yh_low``, ``universal_1_block_yh_high``,
        ``universal_1_block_yl``, ``universal_1_down_yh_low``,
        ``universal_1_down_yh_high``, ``universal_1_down_yl_low``,
-       ``universal_1_down_yl_high`` and ``universal_1_up_yl``. The
-       universal converter issue adds the cell and the bench.
+       ``universal_1_down_yl_high`` and ``universal_1_up_yl`` of the bench
+       ``universal_1_modes``, judged by ``signoff run
+       signoff/central.toml``.
 
 4 Third Review of the Plan
 --------------------------
@@ -640,11 +647,17 @@ The issues that add the missing tests are listed below in the plan's order.
        that fails overlaps, empty marks and unused nets, and Makefile
        dependencies on the kit files, each with its cases
      - R14, R15 and M3
-   * - the universal converter issue
-     - idulc_universal_1 with every view, its mode, power-up and
-       switch-off benches
-     - R1, R2, the converter part of R3, M2, cases 1, 3, 4 and 5, and
-       R18, R20 and R21 for idulc_universal_1
+   * - the universal converter issue, done
+     - idulc_universal_1 drawn through the drawn checks, its mode and
+       power-up benches, the select-swap fault, and the cell in the central
+       block
+     - R2, the mode rows of R1 and R3, cases 1, 4 and 5, and R20 and R21
+       for idulc_universal_1
+   * - the characterisation issue of idulc_universal_1
+     - Liberty with a three-state YH, Verilog, the transient, lowest-VDDL
+       and mode-change benches, and the datasheet
+     - R1's logic and arcs checks, the YH capacitance of R3, M2, case 3
+       for idulc_universal_1, and R18 for idulc_universal_1
    * - the central block issue, done
      - the central block of the central cells drawn so far, placed and
        routed

@@ -933,9 +933,11 @@ The VDDL well holds the thin-oxide PMOS and the two hv PMOS of the VDDH
 sense, and the VDDH well starts NW.b1 further right. Each device reaches
 the channel between the rows on an access track, y 4.83 um for the NMOS
 row and 7.77 um for the PMOS row, and Metal2 drops to a channel track.
-Tracks below the NMOS row carry the converters' inputs and the two sense
-nets, and tracks above the PMOS row carry the select enables past the
-converters. The pins are S0 at x 2.25 um, S1 at 3.25 um, YL at 15.75 um,
+Tracks below the NMOS row carry the converters' inputs and VDDH_OFF, and
+tracks above the PMOS row carry the select enables past the converters. No
+via sits on the edge tracks y 0.21 um and 11.13 um, because a row flipped
+against the cell would bring its own vias within M2.b, as signoff's
+abutment check showed on a first layout. The pins are S0 at x 2.25 um, S1 at 3.25 um, YL at 15.75 um,
 AL at 22.75 um, YH at 38.75 um and AH at 55.75 um, each on Metal2.
 
 The fault ``select_swapped`` of ``signoff/central.toml`` plants the patch
