@@ -864,8 +864,8 @@ The architecture, section 4.3, still describes only the settling of the
 enable from 0 V and a bench that ramps VDDL up. The rules above replace
 that part.
 
-The schematic ``cells/idulc_universal_1/schematic.py`` has 74 transistors,
-27 thin-oxide and 47 thick-oxide, against the 24 of the reference paper's
+The schematic ``cells/idulc_universal_1/schematic.py`` has 76 transistors,
+27 thin-oxide and 49 thick-oxide, against the 24 of the reference paper's
 universal converter. The difference is the price of the rules above and of
 the power sequencing of section 2.4. The blocks of the cell are given
 below.
@@ -887,13 +887,14 @@ below.
      - One cross-coupled level-up for each enable, making UP_HIGH,
        UP_HIGHB, DOWN_HIGH and DOWN_HIGHB.
    * - Up path
-     - 5 lv, 9 hv
+     - 5 lv, 10 hv
      - The lv switch on AL with its hold, the input inverter, the
        cross-coupled level-up of idulc_levelup_1, and the three-state
-       inverter on VDDH that drives YH. Its enable devices sit at the
-       rails, so that no inner node of the output stage switches with the
-       data, and a small PMOS holds the inner node of its PMOS pair at
-       VDDH while YH is released.
+       inverter on VDDH that drives YH. Its PMOS enable sits at VDDH and
+       its NMOS enable at YH, so that each inner node is held by a device
+       that is on while YH is released. A small PMOS holds the inner node
+       of the PMOS pair at VDDH then, and a PMOS on UP_X takes the inner
+       node of the NMOS pair up to YH while YH is driven high.
    * - Down path
      - 7 lv, 7 hv
      - The hv switch on AH with its hold, the input inverter on VDDH, the
@@ -906,7 +907,7 @@ below.
        force both pad-side enables off and the up converter's output low,
        so that YH is released whatever the enables held before.
    * - VDDH sense
-     - 1 lv, 13 hv
+     - 1 lv, 14 hv
      - An inverter of VDDH on VDDL that makes VDDH_OFF, an hv PMOS gated by
        VDDH that holds the level-down's node at VDDL, and the clears and
        equalizers that VDDH_OFF turns on, which take every pad-side node to
@@ -1243,6 +1244,48 @@ The benches of idulc_leveldown_1 are given below.
        up with VDDH and A at 0 V, VDDH ramps down from each input state with
        VDDL up, and both supplies stay up in each input state.
 
+The benches of idulc_universal_1 that this stage adds are given below. Its
+transient and lowest-VDDL benches come with its characterisation.
+
+.. list-table:: Benches of idulc_universal_1
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Figures
+   * - ``universal_1_modes``
+     - YH and YL in each mode with both supplies up, in every select code
+       and with AL and AH at each level, read at the end of a 5 us
+       transient. YH is pulled to VSS and to VDDH through 100 kOhm in turn
+       in block and down modes, where the cell must release it.
+   * - ``universal_1_power_up``
+     - The power-sequencing states of section 2.4 and the rules of section
+       5.4. VDDH ramps up with VDDL and every input at 0 V, VDDL ramps down
+       from up, block and down modes, VDDL ramps up with VDDH at 0 V, VDDH
+       ramps down from block, up and down modes, and VDDL ramps up after
+       VDDH in every select code. The ramps take 1 us and 1 ms. In the
+       ramps down from up mode, YH is pulled away from the level at which
+       AL drives it, so that a YH that is not released shows. It gives YH
+       with VDDL off, YL with VDDH off and its distance from the nearer rail
+       after VDDH falls in down mode, the VDDH current with VDDL off, the
+       VDDL current with VDDH off and the static current, each the worst
+       over its cases. It also gives ``lv_gate_overdrive_v``, the largest
+       voltage across any lv device's gate less VDDL over every whole
+       transient, for design review R2, which
+       ``tests/built/test_universal_overdrive.py`` judges against 0.05 V.
+
+The power-sequencing deck of idulc_universal_1 settles as the others do,
+with three differences. Its first transient is 4 ms, because at slow the
+lv nodes still moved 1 mV between 2 and 3 ms. It seeds every watched node
+for the operating point, which then converges in about a dozen iterations,
+and it compares YH, YL and the four latch nodes UP_HIGH, DOWN_HIGH, UP_X
+and DOWN_X with the transient. The ramps of VDDL after VDDH end in the
+static states, so they give the static current as well, and each state is
+reached once. Each select code meets both ramp rates over its two input
+levels, but not every state gets both. The deck uses KLU with xmu 0.3,
+because without the damping the trapezoidal integration rang on lv nodes
+floating near VSS.
+
 Each kind of figure is compared once with a second calculation. The load
 part of the power at typical, taken between two loads, lies within 1 % of
 the load difference times VDDH squared times 100 MHz
@@ -1530,7 +1573,9 @@ and load, rounded up, and its power rounded up. The level-down limits are
 the slower edge of the kit's sg13g2_LevelDown core without its protection.
 
 The benches of idulc_levelup_1 and idulc_leveldown_1 exist (section 6.3),
-and every row of the two cells passes. The rows of the other cells have no
+and every row of the two cells passes. The mode and power-sequencing
+benches of idulc_universal_1 exist, and their rows are judged. Its
+transient and lowest-VDDL rows, and the rows of the other cells, have no
 bench yet and stand on the pending list.
 
 8.3 Verdict and pending list

@@ -11,7 +11,9 @@ are composed as signoff composes a bench, by idulc.spice, so that the
 figures of our cells equal those of `signoff sim`.
 
 A cell's decks that name its internal nodes, as the power sequencing decks
-do, run on our cell alone and at the three sign-off corners alone.
+do, run on our cell alone and at the three sign-off corners alone. The kit
+has no universal converter, so idulc_universal_1 has no kit counterpart and
+every deck of it is of this kind.
 
 For the kit's cell, the deck's instance lines name an adapter with the ports
 of our cell, so that both cells run the same deck text. The adapter of
@@ -69,17 +71,27 @@ class BenchError(Exception):
 @dataclass(frozen=True)
 class Benched:
     cell: str               # our cell
-    decks: tuple            # its benches, each a deck in benches/
-    kit: str                # the kit's counterpart on the same decks
-    adapter: str            # subcircuit on our cell's ports that holds the kit's
-    adapted: str            # "whole" holds the kit's cell, "core" its core alone
+    decks: tuple            # its benches shared with the kit, each a deck in benches/
+    kit: str | None         # the kit's counterpart on the same decks, None where the kit has none
+    adapter: str | None     # subcircuit on our cell's ports that holds the kit's
+    adapted: str | None     # "whole" holds the kit's cell, "core" its core alone
     worst: bool             # runs at the worst points as well as the corners
     alone: tuple            # benches on our cell alone, at the named corners alone
+
+    def __post_init__(self):
+        # A cell without a kit counterpart has nothing to share or adapt.
+        if self.kit is None and (self.decks or self.adapter or self.adapted):
+            raise BenchError(f"{self.cell} has no kit counterpart, so it shares no deck and has no adapter")
 
     @property
     def benches(self):
         """Every bench of the cell, those shared with the kit first."""
         return self.decks + self.alone
+
+    @property
+    def cells(self):
+        """Our cell, and the kit's counterpart where there is one."""
+        return (self.cell,) if self.kit is None else (self.cell, self.kit)
 
 
 BENCHED = (
@@ -100,6 +112,15 @@ BENCHED = (
         adapted = "core",
         worst   = False,
         alone   = ("leveldown_1_power_up",),
+    ),
+    Benched(
+        cell    = "idulc_universal_1",
+        decks   = (),
+        kit     = None,
+        adapter = None,
+        adapted = None,
+        worst   = False,
+        alone   = ("universal_1_modes", "universal_1_power_up"),
     ),
 )
 
@@ -123,7 +144,7 @@ CORE_MODELS     = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos
 def benched(cell):
     """The entry of BENCHED whose cell or kit counterpart is CELL."""
     for entry in BENCHED:
-        if cell in (entry.cell, entry.kit):
+        if cell in entry.cells:
             return entry
     raise BenchError(f"no bench runs the cell {cell}")
 
@@ -369,6 +390,8 @@ ADAPTERS = {"whole": whole_adapter, "core": core_adapter}
 
 def adapter(path=KIT_NETLIST, entry=LEVELUP):
     """The lines of ENTRY's adapter, built from the kit's netlist at PATH."""
+    if entry.kit is None:
+        raise BenchError(f"{entry.cell} has no kit counterpart to adapt")
     if entry.adapted not in ADAPTERS:
         raise BenchError(f"{entry.kit} is adapted as {entry.adapted!r}, not one of {', '.join(ADAPTERS)}")
     return ADAPTERS[entry.adapted](entry, path)
@@ -487,7 +510,7 @@ def jobs(outdir, point_list):
     found = []
     for entry, bench in chosen:
         alone = bench in entry.alone
-        for cell in (entry.cell,) if alone else (entry.cell, entry.kit):
+        for cell in (entry.cell,) if alone else entry.cells:
             found += [Job(cell, bench, point, Path(outdir))
                       for point in point_list if point.named or (entry.worst and not alone)]
     return found

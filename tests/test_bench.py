@@ -50,12 +50,15 @@ def test_table_holds_each_cell_with_its_decks_and_kit():
     assert found == {
         "idulc_levelup_1":   (("levelup_1_transient", "levelup_1_lowest_vddl"), "sg13g2_LevelUp", "whole", True),
         "idulc_leveldown_1": (("leveldown_1_transient", "leveldown_1_lowest_input"), "sg13g2_LevelDown", "core", False),
+        "idulc_universal_1": ((), None, None, False),
     }
 
 
-def test_table_holds_the_power_up_decks_on_our_cells_alone():
+def test_table_holds_the_decks_on_our_cells_alone():
     found = {entry.cell: entry.alone for entry in bench.BENCHED}
-    assert found == {"idulc_levelup_1": ("levelup_1_power_up",), "idulc_leveldown_1": ("leveldown_1_power_up",)}
+    assert found == {"idulc_levelup_1":   ("levelup_1_power_up",),
+                     "idulc_leveldown_1": ("leveldown_1_power_up",),
+                     "idulc_universal_1": ("universal_1_modes", "universal_1_power_up")}
     assert bench.LEVELUP.benches == ("levelup_1_transient", "levelup_1_lowest_vddl", "levelup_1_power_up")
 
 
@@ -66,8 +69,72 @@ def test_every_deck_of_the_table_is_in_benches():
 
 
 def test_adapters_have_names_of_their_own():
-    names = [entry.adapter for entry in bench.BENCHED]
+    names = [entry.adapter for entry in bench.BENCHED if entry.kit]
     assert names == ["sg13g2_levelup_adapter", "sg13g2_leveldown_core_adapter"]
+
+
+# ----------------------------------------------------------------------------
+# A cell without a kit counterpart
+# ----------------------------------------------------------------------------
+
+def universal():
+    return bench.benched("idulc_universal_1")
+
+
+def test_the_universal_converter_is_its_own_only_cell():
+    assert universal().cells == ("idulc_universal_1",)
+    assert bench.LEVELUP.cells == ("idulc_levelup_1", "sg13g2_LevelUp")
+
+
+def test_no_kit_is_not_a_cell_of_the_table():
+    with pytest.raises(BenchError, match="no bench runs the cell None"):
+        bench.benched(None)
+
+
+def test_an_entry_without_a_kit_that_shares_a_deck_fails():
+    with pytest.raises(BenchError, match="nokit_cell has no kit counterpart, so it shares no deck"):
+        bench.Benched("nokit_cell", ("levelup_1_transient",), None, None, None, False, ())
+
+
+def test_an_entry_without_a_kit_that_names_an_adapter_fails():
+    with pytest.raises(BenchError, match="has no kit counterpart, so it shares no deck and has no adapter"):
+        bench.Benched("nokit_cell", (), None, "nokit_adapter", "whole", False, ())
+
+
+def test_the_universal_converter_has_no_adapter():
+    with pytest.raises(BenchError, match="idulc_universal_1 has no kit counterpart to adapt"):
+        bench.adapter(bench.KIT_NETLIST, universal())
+
+
+@pytest.mark.parametrize("name", ["universal_1_modes", "universal_1_power_up"])
+def test_universal_deck_runs_on_our_cell_alone_at_the_three_corners(tmp_path, name):
+    found = [job for job in bench.jobs(tmp_path, bench.points()) if job.bench == name]
+    corners = [corner.name for corner in cells.corners()]
+    assert [(job.cell, job.point.name) for job in found] == [("idulc_universal_1", corner) for corner in corners]
+    assert found[0].result == tmp_path / "idulc_universal_1" / name / "typ_1p20V_3p30V_25C.json"
+
+
+def test_no_job_runs_on_a_missing_kit_cell(tmp_path):
+    assert all(job.cell for job in bench.jobs(tmp_path, bench.points()))
+    assert {job.cell for job in bench.jobs(tmp_path, bench.points()) if job.bench.startswith("universal_1")} == \
+        {"idulc_universal_1"}
+
+
+@pytest.mark.parametrize("name", ["universal_1_modes", "universal_1_power_up"])
+def test_universal_deck_includes_our_netlist(tmp_path, monkeypatch, name):
+    monkeypatch.setattr(bench, "EXTRACTED", tmp_path)
+    netlist = tmp_path / "idulc_universal_1.spice"
+    netlist.write_text("* stand-in\n")
+    text, names = bench.compose("idulc_universal_1", name, bench.points()[0])
+    assert f'.include "{netlist.resolve()}"' in text.split("\n")
+    assert names == bench.figure_names(deck(name))
+
+
+def test_universal_run_without_its_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "EXTRACTED", tmp_path / "nothing")
+    job = bench.Job("idulc_universal_1", "universal_1_modes", bench.points()[0], tmp_path)
+    with pytest.raises(BenchError, match="netlist of idulc_universal_1 is not at"):
+        bench.run(job)
 
 
 @pytest.mark.parametrize("name, cell", [
@@ -75,6 +142,7 @@ def test_adapters_have_names_of_their_own():
     ("sg13g2_LevelUp",     "idulc_levelup_1"),
     ("idulc_leveldown_1",  "idulc_leveldown_1"),
     ("sg13g2_LevelDown",   "idulc_leveldown_1"),
+    ("idulc_universal_1",  "idulc_universal_1"),
 ])
 def test_entry_is_found_by_our_cell_or_the_kits(name, cell):
     assert bench.benched(name).cell == cell
@@ -167,6 +235,8 @@ def test_level_down_sweep_deck_prints_its_figure():
     ("leveldown_1_transient",     False),
     ("leveldown_1_lowest_input",  True),
     ("leveldown_1_power_up",      True),
+    ("universal_1_modes",         False),
+    ("universal_1_power_up",      True),
     ("nokit_bench",               False),
 ])
 def test_sweeps_are_the_decks_that_loop(name, sweep):
@@ -373,7 +443,7 @@ def test_run_without_a_netlist_fails_and_leaves_no_result(tmp_path, monkeypatch)
 
 def test_every_cell_bench_and_point_is_a_job(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
-    assert len(found) == 2 * 2 * 7 + 2 * 2 * 3 + 2 * 3
+    assert len(found) == 2 * 2 * 7 + 2 * 2 * 3 + 2 * 3 + 2 * 3
     assert len(set(found)) == len(found)
     assert found[0].bench == "levelup_1_lowest_vddl"
     assert found[0].result == tmp_path / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C.json"
@@ -434,10 +504,10 @@ def test_the_kit_level_down_files_under_its_own_name(tmp_path):
 
 def test_sweeps_come_first(tmp_path):
     found = [job.bench for job in bench.jobs(tmp_path, bench.points())]
-    sweeps = 2 * 7 + 2 * 3 + 2 * 3
+    sweeps = 2 * 7 + 2 * 3 + 3 * 3
     assert set(found[:sweeps]) == {"levelup_1_lowest_vddl", "leveldown_1_lowest_input",
-                                   "levelup_1_power_up", "leveldown_1_power_up"}
-    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient"}
+                                   "levelup_1_power_up", "leveldown_1_power_up", "universal_1_power_up"}
+    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient", "universal_1_modes"}
 
 
 def test_failed_run_exits_non_zero_naming_its_point(tmp_path, monkeypatch, capsys):

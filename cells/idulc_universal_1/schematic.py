@@ -72,6 +72,7 @@ SENSE_P        = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
 FORCE          = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
 CLEAR_HV       = IhpMosHvParams(w=0.30 * µ, l=0.45 * µ)
 HOLD_DRIVE     = IhpMosHvParams(w=0.30 * µ, l=0.40 * µ)
+FOLLOW_DRIVE   = IhpMosHvParams(w=0.80 * µ, l=0.40 * µ)
 
 
 @h.module
@@ -157,17 +158,22 @@ class idulc_universal_1:
     up_load_x               = HV_PMOS(UP_LOAD_X)(d=UP_X, g=UP_XB, s=VDDH, b=VDDH)
     up_load_xb              = HV_PMOS(UP_LOAD_XB)(d=UP_XB, g=UP_X, s=VDDH, b=VDDH)
 
-    # YH driver, a three-state inverter. The enable devices sit at the rails,
-    # so that DRIVE_P and DRIVE_N stay at their rail while YH switches, which
-    # saves the power of a switched inner node. The enable devices are the
-    # wider of each pair, because their gates do not switch with the data.
-    # A small PMOS holds DRIVE_P at VDDH while YH is released, so that the
-    # node is not left to leakage between two PMOS that are off.
+    # YH driver, a three-state inverter. The PMOS enable sits at the rail, so
+    # that DRIVE_P stays at VDDH while YH switches, and a small PMOS holds
+    # DRIVE_P there while YH is released, so that the node is not left to
+    # leakage between two PMOS that are off. The NMOS enable sits at YH,
+    # because UP_X is high whenever YH is released: the data NMOS then holds
+    # DRIVE_N at VSS, where the other order left it to leakage below YH.
+    # While YH is driven high, a PMOS on UP_X takes DRIVE_N up to YH, which
+    # the NMOS enable passes only to a threshold below. The enable devices
+    # are the wider of each pair, because their gates do not switch with
+    # the data.
     enable_p                = HV_PMOS(ENABLE_P)(d=DRIVE_P, g=UP_HIGHB, s=VDDH, b=VDDH)
     output_p                = HV_PMOS(OUTPUT_P)(d=YH, g=UP_X, s=DRIVE_P, b=VDDH)
-    output_n                = HV_NMOS(OUTPUT_N)(d=YH, g=UP_X, s=DRIVE_N, b=VSS)
-    enable_n                = HV_NMOS(ENABLE_N)(d=DRIVE_N, g=UP_HIGH, s=VSS, b=VSS)
+    enable_n                = HV_NMOS(ENABLE_N)(d=YH, g=UP_HIGH, s=DRIVE_N, b=VSS)
+    output_n                = HV_NMOS(OUTPUT_N)(d=DRIVE_N, g=UP_X, s=VSS, b=VSS)
     hold_drive              = HV_PMOS(HOLD_DRIVE)(d=DRIVE_P, g=UP_HIGH, s=VDDH, b=VDDH)
+    follow_drive            = HV_PMOS(FOLLOW_DRIVE)(d=DRIVE_N, g=UP_X, s=YH, b=VDDH)
 
     # Down switch and its hold
     down_pass_n             = HV_NMOS(DOWN_PASS_N)(d=DOWN_A, g=DOWN_HIGH, s=AH, b=VSS)
@@ -207,6 +213,7 @@ class idulc_universal_1:
     equalize_down           = HV_NMOS(CLEAR_HV)(d=DOWN_HIGH, g=VDDH_OFF, s=DOWN_HIGHB, b=VSS)
     equalize_x              = HV_NMOS(CLEAR_HV)(d=UP_X, g=VDDH_OFF, s=UP_XB, b=VSS)
     clear_drive             = HV_NMOS(CLEAR_HV)(d=DRIVE_N, g=VDDH_OFF, s=VSS, b=VSS)
+    clear_drive_p           = HV_NMOS(CLEAR_HV)(d=DRIVE_P, g=VDDH_OFF, s=VSS, b=VSS)
     clear_down_a            = HV_NMOS(CLEAR_HV)(d=DOWN_A, g=VDDH_OFF, s=VSS, b=VSS)
     clear_down_ab           = HV_NMOS(CLEAR_HV)(d=DOWN_AB, g=VDDH_OFF, s=VSS, b=VSS)
     clear_bias              = HV_NMOS(CLEAR_HV)(d=BIAS, g=VDDH_OFF, s=VSS, b=VSS)

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# test_universal_overdrive.py  Thin-oxide gate voltage of the universal converter
+# ----------------------------------------------------------------------------
+"""The thin-oxide gate voltage of idulc_universal_1 in its power sequencing bench.
+
+The bench universal_1_power_up prints lv_gate_overdrive_v, the largest
+voltage between the gate of an sg13_lv device and any other terminal of it,
+over the whole transient of every case, less VDDL. Its cases include VDDL
+ramped up after VDDH is up, in 1 us and in 1 ms (design review, R2). No
+specification row reads the figure, so this test judges it at each sign-off
+corner on the extracted netlist, from the results that `make benches`
+wrote.
+
+The figure must be at most MARGIN_V. The margin passes the 2 mV to 21 mV
+that a supply ramp coupled onto a node in the first runs, on the schematic
+netlist at the three corners and on the extracted netlist at the slow
+corner, and fails any path from VDDH to a thin-oxide gate, which shows as
+volts.
+
+The figure must also be at least FLOOR_V, because an lv PMOS whose gate is
+at VSS sees VDDL itself, so a lower figure means that the bench read no
+device.
+"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT     = Path(__file__).resolve().parent.parent.parent
+RESULTS  = ROOT / "build" / "bench" / "idulc_universal_1" / "universal_1_power_up"
+NETLIST  = ROOT / "build" / "extracted" / "idulc_universal_1.spice"
+CORNERS  = ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"]
+FIGURE   = "lv_gate_overdrive_v"
+MARGIN_V = 0.05
+FLOOR_V  = -1e-3
+
+
+def bench_figure(corner):
+    """The figure of the power sequencing bench at CORNER, which must be newer than the netlist."""
+    result = RESULTS / f"{corner}.json"
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
+    assert result.is_file(), f"{result} is missing: run make benches"
+    assert result.stat().st_mtime >= NETLIST.stat().st_mtime, f"{result} is older than {NETLIST}: run make benches"
+    record = json.loads(result.read_text())
+    assert (record["cell"], record["point"], record["corner"]) == ("idulc_universal_1", corner, corner)
+    assert record["netlist"] == "build/extracted/idulc_universal_1.spice"
+    return record["figures"][FIGURE]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_thin_oxide_gate_sees_more_than_vddl(corner):
+    overdrive = bench_figure(corner)
+    assert FLOOR_V <= overdrive <= MARGIN_V, f"{FIGURE} is {overdrive:.4f} V at {corner}"
