@@ -541,8 +541,14 @@ The findings of the third review of the plan are given below.
        R12, which conducts only in that state, and not by a race. The
        bench ``levelup_1_power_up`` ramps at both rates, and the row
        ``levelup_1_static_current`` passes with 0.54 nA typical, 2.85 nA
-       slow and 1.24 nA fast. The rows of the other up-converting cells
-       come with their issues.
+       slow and 1.24 nA fast. In idulc_universal_1 the VDDL-off state is
+       forced the same way, by the NMOS that VDDL_OFF turns on, which pull
+       both pad-side enables and UP_XB low. Its bench
+       ``universal_1_power_up`` ramps at both rates, and the row
+       ``universal_1_static_current`` passes with 0.98 nA typical, 5.79 nA
+       slow and 2.05 nA fast (``signoff run signoff/central.toml`` at
+       a60c4e9). The rows of the other up-converting cells come with their
+       issues.
    * - R21
      - When VDDH falls with VDDL up, the VDDL latch of a level-down keeps
        its last value, and in down mode YL of the universal converter
@@ -561,9 +567,14 @@ The findings of the third review of the plan are given below.
        ``leveldown_1_vddh_off_current`` and ``leveldown_1_static_current``
        accept either rail and pass. The VDDL current with VDDH off is
        0.32 nA typical, 1.35 nA slow and 0.87 nA fast, and the static
-       current is 0.31, 2.22 and 0.85 nA. The row
-       ``universal_1_vddh_off_yl_hold`` comes with the universal converter
-       issue.
+       current is 0.31, 2.22 and 0.85 nA. idulc_universal_1 holds YL at
+       0 V whenever VDDH is off in the same way: an hv PMOS gated by VDDH
+       holds the level-down's node at VDDL, so that the YL gate gives 0.
+       The rows ``universal_1_vddh_off_yl`` and
+       ``universal_1_vddh_off_yl_hold`` pass, with YL at most 4.9e-5 % of
+       VDDL from its rail at slow, and the VDDL current with VDDH off is
+       0.46 nA typical, 3.32 nA slow and 0.92 nA fast (``signoff run
+       signoff/central.toml`` at a60c4e9).
    * - R22
      - With VDDH at 0 V and VDDL up, a forward VBB biases the floor of the
        isolated well towards the nBuLay, which is tied to VDDH. That

@@ -1595,11 +1595,14 @@ starts with ``tool:`` marks a fault of signoff itself, with the smallest
 own check standing in.
 
 ``signoff run signoff/central.toml`` now ends with SIGNOFF OPEN. Its lock,
-drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs,
-rebuilt and faults checks pass on idulc_levelup_1, idulc_leveldown_1 and
-the central block. Its spec check is open, because the rows of
-idulc_universal_1 have no cell yet, and each failing item stands on the
-pending list.
+drc, abutment, lvs, pex, lef, original, routed, rebuilt and faults checks
+pass on the three central cells and the central block. Its logic, liberty
+and arcs checks pass on idulc_levelup_1 and idulc_leveldown_1 and are open
+for idulc_universal_1, which has no Liberty or Verilog yet. Its spec check
+passes every row of the first two cells and the mode and power-sequencing
+rows of idulc_universal_1, and is open for the transient and lowest-VDDL
+rows of idulc_universal_1, whose benches are not written yet. Each failing
+item stands on the pending list.
 
 8.4 Central block
 ~~~~~~~~~~~~~~~~~
