@@ -541,11 +541,10 @@ class Compiler:
                 # piece grown to within the space of its own net is a notch.
                 near = others + db.Region([other for other in pieces if other != piece])
                 grown = self.room(box, need, gap, near, horizontal) or self.room(box, need, gap, near, not horizontal)
+                line = self.first(layer, lambda shape: not (shape & db.Region(box)).is_empty(), net)
                 if grown is None:
-                    line = self.first(layer, lambda shape: not (shape & db.Region(box)).is_empty(), net)
                     raise StickError(f"{self.at(line)}: {layer} of {net} near ({box.center().x * DBU}, "
                                      f"{box.center().y * DBU}) is under its minimum area and has no room to grow")
-                line = self.first(layer, lambda shape: not (shape & db.Region(box)).is_empty(), net)
                 region.insert(grown)
                 self.drawn.append(Drawn(layer, net, line, _region(grown)))
 
@@ -649,7 +648,7 @@ class Compiler:
             if name == "pSD":
                 # Close gaps and notches under pSD.b, as between two PMOS
                 # strips one column apart, so that their implants merge.
-                close = int(-(-self.size.select_space / 2 // GRID) * GRID / DBU)
+                close = int((self.size.select_space / 2 / GRID).to_integral_value(rounding="ROUND_CEILING") * GRID / DBU)
                 region = region.merged().sized(close).sized(-close)
             cell.shapes(layer(name)).insert(region.merged())
         for name, nets in self.nets.items():
