@@ -10,7 +10,7 @@
 
 CELLS    := idulc_levelup_1 idulc_leveldown_1 idulc_universal_1
 # Cells with Liberty and Verilog so far. The others stand in signoff/pending.
-TIMED    := idulc_levelup_1 idulc_leveldown_1
+TIMED    := idulc_levelup_1 idulc_leveldown_1 idulc_universal_1
 CORNERS  := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 TYPICAL  := typ_1p20V_3p30V_25C
 PYTHON   := python3

@@ -55,9 +55,9 @@ The findings of the design review of the plan are given below.
      - signoff's lvs check of idulc_universal_1, whose layout and schematic
        have the two inputs, and the rows ``universal_1_down_yl_low`` and
        ``universal_1_down_yl_high`` of the bench ``universal_1_modes``,
-       both judged by ``signoff run signoff/central.toml``. signoff's logic
-       and arcs checks on the cell come with its characterisation and stand
-       on the pending list until then.
+       both judged by ``signoff run signoff/central.toml``, whose logic,
+       liberty and arcs checks pass on the cell's Liberty, with AL related
+       to VDDL and AH to VDDH.
    * - R2
      - With one input, the oxide bound of the pad-side input reached the
        up path's lv inverter through the up switch, so the oxide rule check
@@ -86,8 +86,9 @@ The findings of the design review of the plan are given below.
        ``universal_1_block_yh_high``, ``universal_1_down_yh_low`` and
        ``universal_1_down_yh_high`` of the bench ``universal_1_modes``,
        which pulls YH to each rail, judged by ``signoff run
-       signoff/central.toml``. The Liberty capacitance of YH with its driver
-       off comes with the cell's characterisation. For the slice, the
+       signoff/central.toml``. The Liberty gives YH its capacitance with
+       its driver off, which ``tests/built/test_release_point.py`` compares
+       with AC analyses of the released pin. For the slice, the
        Icarus and ngspice benches that switch up, down and block modes,
        which the GPIO slice issue adds.
    * - R4
@@ -249,9 +250,12 @@ The findings of the design review of the plan are given below.
        to VSS at every switch-off.
      - minor
      - Each hold device is driven from its own switch's control.
-     - A mode-change bench that measures the input current at each
-       switch-off (``plan:bench:switch_off_current``). The universal
-       converter issue adds it.
+     - The bench ``universal_1_mode_change``, which reads the charge and
+       the peak current of AL and AH after every change that opens their
+       switch, at every corner. ``tests/built/test_switch_off_limit.py``
+       holds them to the limits of the library description, section 5.4,
+       and ``tests/built/test_switch_off_hand.py`` compares the AH charge
+       with a calculation from the kit's model parameters.
 
 3 Second Review of the Plan
 ---------------------------
@@ -664,7 +668,7 @@ The issues that add the missing tests are listed below in the plan's order.
        block
      - R2, the mode rows of R1 and R3, cases 1, 4 and 5, and R20 and R21
        for idulc_universal_1
-   * - the characterisation issue of idulc_universal_1
+   * - the characterisation issue of idulc_universal_1, done
      - Liberty with a three-state YH, Verilog, the transient, lowest-VDDL
        and mode-change benches, and the datasheet
      - R1's logic and arcs checks, the YH capacitance of R3, M2, case 3

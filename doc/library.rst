@@ -40,12 +40,12 @@ and stick diagram exist and its layout, CDL and LEF are generated from them.
      - differential-input level-down, drive 1
      - A (VDDH)
      - Y (VDDL)
-     - no
+     - yes
    * - idulc_universal_1
      - universal converter, area-optimal topology
      - AL (VDDL), AH (VDDH), S0 and S1 (VDDL)
      - YH (VDDH, three-state), YL (VDDL)
-     - no
+     - yes
    * - idulc_universal_dox_1
      - universal converter after the dual-oxide sweep
      - as idulc_universal_1
@@ -941,6 +941,25 @@ against the cell would bring its own vias within M2.b, as signoff's
 abutment check showed on a first layout. The pins are S0 at x 2.25 um, S1 at 3.25 um, YL at 15.75 um,
 AL at 22.75 um, YH at 38.75 um and AH at 55.75 um, each on Metal2.
 
+A change of mode draws charge from the input whose switch it opens. The
+bench ``universal_1_mode_change`` steps the selects through all twelve
+changes between the four codes with AL and AH held at each level, and reads
+the charge and the peak current of each input's source in the 8 ns after
+every change that opens its switch. Such a change draws at most a quarter
+of the charge that one edge of that input takes in the mode being left,
+7 fC from AL and 35 fC from AH at the slow corner. It also draws at most
+half the saturation current of that input's hold, 30 uA from AL and 55 uA
+from AH. ``tests/built/test_switch_off_limit.py`` holds every corner to
+these limits. A hold that closed 1.5 ns before its switch opened, the
+failing case of the design review's finding M2, drew 67 fC at 57 uA from
+AL and 118 fC at 99 uA from AH at the slow corner in a scratch run on the
+extracted netlist with the switch gates delayed. The switch-off charge of
+AH follows from the overlap and channel charge of the down switch, 5.15 fC
+at the slow corner by hand from the kit's model parameters, and
+``tests/built/test_switch_off_hand.py`` holds the bench's figure within a
+factor of 1.4 of it. The same bench prints the glitch figures of YH and YL
+that the specification's mode-change rows judge.
+
 The fault ``select_swapped`` of ``signoff/central.toml`` plants the patch
 ``tests/faults/select_swapped.patch``, which swaps the nets S0 and S1 in
 every statement of the stick diagram. The compiler accepts the swapped
@@ -1138,6 +1157,74 @@ off (sections 2.4, 5.2 and 5.3), which the Liberty does not state. It marks
 Y powered down then, which is the safer reading for a tool. The nominal
 voltage of each library is VDDL of its corner.
 
+An arc's side inputs come from the cell table. Where the output follows
+the related input in several side states, the inputs that stay fixed form
+the arc's ``when``, and the free ones are held low in the run. The arcs of
+idulc_universal_1 are given below, each with its ``when``.
+
+.. list-table:: Arcs of idulc_universal_1
+   :header-rows: 1
+   :widths: 16 10 30 20 24
+
+   * - Related pin
+     - Output
+     - Timing type
+     - when
+     - Slews
+   * - AL
+     - YH
+     - combinational, positive
+     - ``!S0 & S1``
+     - five
+   * - S0
+     - YH
+     - three_state_enable, negative, and three_state_disable, positive
+     - ``S1``
+     - three
+   * - S1
+     - YH
+     - three_state_enable, positive, and three_state_disable, negative
+     - ``!S0``
+     - three
+   * - AH
+     - YL
+     - combinational, positive
+     - ``S0 & !S1``
+     - five
+   * - S0
+     - YL
+     - combinational, positive
+     - ``AH & !S1``
+     - three
+   * - S1
+     - YL
+     - combinational, negative
+     - ``AH & S0``
+     - three
+
+The select arcs take the fastest, the middle and the slowest slew, 0.02,
+0.15 and 1.0 ns, because the selects change seldom and their runs cost most
+of the cell's characterisation. A three-state run holds a copy for each grid
+point and each level of AL. The select enables YH at its first edge, with YH
+started at the other rail by ``.ic``, as signoff starts an enabled output.
+At four fifths of the enabled window a pull of 100 kOhm to the other rail
+turns on, the pull of the specification's mode rows, and the select
+releases YH at its second edge. The release delay runs from 50 % of the
+select's swing until YH has moved a tenth of its swing. The release's
+transition is that of a straight ramp with the slope of its first fifth,
+six times its time from a tenth to a fifth of the swing, because the pull
+moves a 1 pF load too slowly for a 20-80 % slew. At heavy loads both are
+mostly the pull's time constant. The enable arcs carry no energy tables.
+YH carries the ``three_state`` function ``!(S1 & !S0)`` and the capacitance
+of the released pin, the charge over the swing of a straight ramp of the
+middle slew driven onto it in block mode. idulc_universal_1 is a level
+shifter of type HL_LH. AL and AH are its data pins, and every input states
+its ``input_signal_level``.
+
+One characterisation of idulc_universal_1 at the typical corner, on the
+whole grid of every arc, took 1154 CPU seconds, of which the two three-state
+runs took 570. That run was made before the select arcs took three slews.
+
 The tests in ``tests/test_characterise.py`` check that a failed measure, a
 garbled or truncated ngspice output, a missing figure and a missing netlist
 fail. ``tests/test_liberty.py`` checks the writer on a small case.
@@ -1145,7 +1232,12 @@ fail. ``tests/test_liberty.py`` checks the writer on a small case.
 OpenSTA and Yosys and fails on any warning. ``tests/built/test_liberty_point.py``
 simulates the middle point of the typical table, 0.15 ns and 45 fF, in a
 deck of its own, and holds both delays and both slews within 2 % of the
-table and nearer their own edge than the other. One characterisation took
+table and nearer their own edge than the other. signoff simulates neither a
+release nor the capacitance of a three-state output, so
+``tests/built/test_release_point.py`` reads the release delays and slews of
+S1 to YH at the same point from waveforms of its own, within 3 %, and holds
+YH's capacitance within a tenth of the mean of its small-signal capacitance
+over its swing, from AC analyses at five bias points. One characterisation took
 21 s at typical, 18 s at slow and 24 s at fast, with the three corners in
 parallel on eight cores.
 
@@ -1154,7 +1246,11 @@ parallel on eight cores.
 
 The Verilog model has the Liberty function and a specify block. Each
 specify delay is the typical Liberty table entry at the middle slew,
-0.15 ns, and the 45 fF load. The model has no supply ports, as the kit's own
+0.15 ns, and the 45 fF load. An arc with a ``when`` becomes a conditional
+path. A three-state output is at z while its ``three_state`` function is
+true, and each select's enable and release arcs become one path with the
+six delays 01, 10, 0z, z1, 1z and z0. Paths carry no polarity, as in the
+kit's own models, because Yosys refuses a polarity before ``=>``. The model has no supply ports, as the kit's own
 models have none. ``tests/test_verilog.py`` checks that entry for each arc
 and edge, and that a Liberty without that index or arc fails.
 
@@ -1168,7 +1264,8 @@ signoff runs the decks on the extracted netlists at each corner of each
 row. The bench runner ``idulc/bench.py`` runs the same decks on the same
 netlists, and on the kit's counterpart of each cell from the kit's
 schematic netlist through an adapter subcircuit, at the three corners. The
-level-up decks also run at the four worst points of section 2.3. The
+transient and lowest-VDDL decks of the up-converting cells also run at the
+three worst points of section 2.3. The
 adapter of sg13g2_LevelUp holds the kit's whole cell. The adapter of
 sg13g2_LevelDown holds the kit's level-down core without its secondary
 protection, because the level-down limits are derived from that core and
@@ -1244,8 +1341,7 @@ The benches of idulc_leveldown_1 are given below.
        up with VDDH and A at 0 V, VDDH ramps down from each input state with
        VDDL up, and both supplies stay up in each input state.
 
-The benches of idulc_universal_1 that this stage adds are given below. Its
-transient and lowest-VDDL benches come with its characterisation.
+The benches of idulc_universal_1 are given below.
 
 .. list-table:: Benches of idulc_universal_1
    :header-rows: 1
@@ -1273,6 +1369,25 @@ transient and lowest-VDDL benches come with its characterisation.
        voltage across any lv device's gate less VDDL over every whole
        transient, for design review R2, which
        ``tests/built/test_universal_overdrive.py`` judges against 0.05 V.
+   * - ``universal_1_transient``
+     - In up mode, the settled levels of YH at 1 pF, the delays of YH at
+       45 fF, and the average power at 10 fF, 45 fF and 90 fF over whole
+       periods of a 100 MHz square wave on AL. In down mode, the settled
+       levels and the delays of YL and the average power at 45 fF. The
+       delays and the power come from a first transient with steps of
+       10 ps, and the settled levels from a second with the loads switched
+       to 1 pF and steps of 1 ns, because one transient of both took six
+       times as long.
+   * - ``universal_1_lowest_vddl``
+     - The lowest VDDL at which YH in up mode reaches 95 % of VDDH and falls
+       to 5 % within half a period at 100 MHz, with 45 fF, as in the
+       level-up deck, with S1 and AL on the swept VDDL.
+   * - ``universal_1_mode_change``
+     - The charge and the peak current of AL and AH after every mode change
+       that opens their switch, and the largest excursion of YH and YL
+       beyond the band between their settled levels, over all twelve
+       changes between the four select codes with AL and AH at each level
+       (section 5.4).
 
 The power-sequencing deck of idulc_universal_1 settles as the others do,
 with three differences. Its first transient is 4 ms, because at slow the

@@ -57,7 +57,18 @@ LIMITS_FILE = ROOT / "signoff" / "central.limits.toml"
 KIT_NETLIST = spice.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
 
 # A figure's name ends in its unit. Other measures are steps towards one.
-UNITS = ("pct", "ps", "uw", "v", "na")
+UNITS = ("pct", "ps", "uw", "v", "na", "fc", "ua")
+
+
+# Limits of the figures that no specification row judges, from the idulc
+# Library Description, section 5.4. A switch-off may draw a quarter of the
+# charge of one input edge and half the saturation current of the hold.
+OWN_LIMITS = {
+    "universal_1_mode_change.al_switch_off_fc":      7.0,
+    "universal_1_mode_change.ah_switch_off_fc":      35.0,
+    "universal_1_mode_change.al_switch_off_peak_ua": 30.0,
+    "universal_1_mode_change.ah_switch_off_peak_ua": 55.0,
+}
 
 
 class BenchError(Exception):
@@ -75,13 +86,15 @@ class Benched:
     kit: str | None         # the kit's counterpart on the same decks, None where the kit has none
     adapter: str | None     # subcircuit on our cell's ports that holds the kit's
     adapted: str | None     # "whole" holds the kit's cell, "core" its core alone
-    worst: bool             # runs at the worst points as well as the corners
+    worst: tuple            # benches that also run at the worst points
     alone: tuple            # benches on our cell alone, at the named corners alone
 
     def __post_init__(self):
         # A cell without a kit counterpart has nothing to share or adapt.
         if self.kit is None and (self.decks or self.adapter or self.adapted):
             raise BenchError(f"{self.cell} has no kit counterpart, so it shares no deck and has no adapter")
+        if stray := set(self.worst) - set(self.benches):
+            raise BenchError(f"{self.cell} runs {', '.join(sorted(stray))} at the worst points, which are none of its benches")
 
     @property
     def benches(self):
@@ -101,7 +114,7 @@ BENCHED = (
         kit     = "sg13g2_LevelUp",
         adapter = "sg13g2_levelup_adapter",
         adapted = "whole",
-        worst   = True,
+        worst   = ("levelup_1_transient", "levelup_1_lowest_vddl"),
         alone   = ("levelup_1_power_up",),
     ),
     Benched(
@@ -110,7 +123,7 @@ BENCHED = (
         kit     = "sg13g2_LevelDown",
         adapter = "sg13g2_leveldown_core_adapter",
         adapted = "core",
-        worst   = False,
+        worst   = (),
         alone   = ("leveldown_1_power_up",),
     ),
     Benched(
@@ -119,8 +132,9 @@ BENCHED = (
         kit     = None,
         adapter = None,
         adapted = None,
-        worst   = False,
-        alone   = ("universal_1_modes", "universal_1_power_up"),
+        worst   = ("universal_1_transient", "universal_1_lowest_vddl"),
+        alone   = ("universal_1_modes", "universal_1_power_up", "universal_1_transient",
+                   "universal_1_lowest_vddl", "universal_1_mode_change"),
     ),
 )
 
@@ -191,16 +205,21 @@ def point_name(corner, vddh=None, temp=None):
 
 
 def worst_decks():
-    """The decks of the cells that run at the worst points."""
-    return tuple(bench for entry in BENCHED if entry.worst for bench in entry.decks)
+    """The decks that run at the worst points."""
+    return tuple(bench for entry in BENCHED for bench in entry.worst)
+
+
+def _listed(value):
+    return value if isinstance(value, list) else [value]
 
 
 def worst_conditions(path=LIMITS_FILE, decks=None):
-    """(corner name, VDDH values, temperatures) of the rows of DECKS that have an `at`.
+    """(corner name, ((VDDH, temperature), ...)) of the rows of DECKS that have an `at`.
 
-    DECKS are those of the cells that run at the worst points, unless given.
-    The worst points are read from the locked limits, so that no value is
-    typed twice. Every such row must name the same corner and conditions.
+    DECKS are those that run at the worst points, unless given. The points
+    are read from the locked limits, so that no value is typed twice. They
+    are every combination of each row's `at`, joined over the rows, which
+    must all name one corner.
     """
     decks = worst_decks() if decks is None else decks
     file = Path(path)
@@ -214,18 +233,19 @@ def worst_conditions(path=LIMITS_FILE, decks=None):
     if not chosen:
         raise BenchError(f"{file}: no row of {', '.join(decks)} names worst conditions")
 
-    found = set()
+    corners, found = set(), set()
     for row in chosen:
-        at, corners = row["at"], row.get("corners", [])
-        if not isinstance(at, dict) or sorted(at) != ["temp", "vddh"] or len(corners) != 1:
+        at, named = row["at"], row.get("corners", [])
+        if not isinstance(at, dict) or sorted(at) != ["temp", "vddh"] or len(named) != 1:
             raise BenchError(f"{file}: row {row.get('name')} needs one corner and at = {{vddh, temp}}")
         try:
-            found.add((corners[0], tuple(map(float, at["vddh"])), tuple(map(float, at["temp"]))))
+            found.update(itertools.product(map(float, _listed(at["vddh"])), map(float, _listed(at["temp"]))))
         except (TypeError, ValueError):
             raise BenchError(f"{file}: row {row.get('name')} has an at that is not numbers") from None
-    if len(found) != 1:
-        raise BenchError(f"{file}: the worst rows of {', '.join(decks)} name different conditions")
-    return found.pop()
+        corners.add(named[0])
+    if len(corners) != 1:
+        raise BenchError(f"{file}: the worst rows of {', '.join(decks)} name different corners")
+    return corners.pop(), tuple(sorted(found))
 
 
 def points(corners_path=cells.CORNERS_FILE, limits_path=LIMITS_FILE):
@@ -233,11 +253,11 @@ def points(corners_path=cells.CORNERS_FILE, limits_path=LIMITS_FILE):
     corners = cells.corners(corners_path)
     found = [Point(corner.name, corner, corner.vddh, corner.temp) for corner in corners]
 
-    name, vddhs, temps = worst_conditions(limits_path)
+    name, conditions = worst_conditions(limits_path)
     base = next((corner for corner in corners if corner.name == name), None)
     if base is None:
         raise BenchError(f"the worst rows name the corner {name}, which is not in {corners_path}")
-    for vddh, temp in itertools.product(vddhs, temps):
+    for vddh, temp in conditions:
         found.append(Point(point_name(base, vddh, temp), base, vddh, temp))
     return found
 
@@ -502,17 +522,16 @@ def run(job):
 def jobs(outdir, point_list):
     """Every cell, bench and point, the long sweeps first so that the pool ends together.
 
-    A cell that takes no worst points, and a bench on our cell alone, run at
-    the named corners of POINT_LIST alone.
+    A bench that takes no worst points runs at the named corners of
+    POINT_LIST alone.
     """
     chosen = [(entry, bench) for entry in BENCHED for bench in entry.benches]
     chosen.sort(key=lambda pair: not is_sweep(pair[1]))
     found = []
     for entry, bench in chosen:
-        alone = bench in entry.alone
-        for cell in (entry.cell,) if alone else entry.cells:
+        for cell in (entry.cell,) if bench in entry.alone else entry.cells:
             found += [Job(cell, bench, point, Path(outdir))
-                      for point in point_list if point.named or (entry.worst and not alone)]
+                      for point in point_list if point.named or bench in entry.worst]
     return found
 
 

@@ -38,7 +38,7 @@ class Cell:
     name: str
     pins: tuple
     function: dict          # output pin: Liberty function
-    shifter: str = ""       # LH, HL or HH for a level shifter, else empty
+    shifter: str = ""       # LH, HL, HL_LH or HH for a level shifter, else empty
     three_state: dict = field(default_factory=dict)    # output pin: Liberty three_state
 
     @property
@@ -75,6 +75,7 @@ CELLS = {
                        Pin("S0", "input", "VDDL"), Pin("S1", "input", "VDDL"),
                        Pin("YH", "output", "VDDH"), Pin("YL", "output", "VDDL")),
         function    = {"YH": "AL", "YL": "(AH & S0 & !S1)"},
+        shifter     = "HL_LH",
         three_state = {"YH": "!(S1 & !S0)"},
     ),
 }

@@ -47,6 +47,7 @@ class CharacteriseError(Exception):
 # ----------------------------------------------------------------------------
 
 SLEWS_NS         = (0.02, 0.06, 0.15, 0.4, 1.0)
+SELECT_SLEWS_NS  = (0.02, 0.15, 1.0)
 LOADS_PF         = (0.01, 0.045, 0.09, 0.2, 0.5, 1.0)
 MIDDLE_SLEW_NS   = 0.15
 MIDDLE_LOAD_PF   = 0.045
@@ -66,7 +67,8 @@ STEPS_PER_WINDOW = 50
 SETTLED_SHARE    = 1e-3
 
 # Pin capacitance is taken at the lightest load, as signoff takes it.
-CAPACITANCE_LOAD = 0
+CAPACITANCE_LOAD    = 0
+CAPACITANCE_LOAD_PF = 0.01
 
 # ngspice's default truncation tolerance gives 20-80 % slews up to 8 % off at
 # 10 fF with a coarse largest step. signoff's own value of 0.15 keeps them
@@ -86,6 +88,8 @@ class Arc:
     pin: str
     sense: str              # positive_unate or negative_unate
     side: tuple             # (input, level) of every other input, held
+    when: str = ""          # Liberty condition of the side inputs that sensitise the arc
+    kind: str = "combinational"     # or three_state, an enable and a disable arc together
 
     @property
     def name(self):
@@ -97,34 +101,81 @@ class Arc:
             return input_edge
         return {"rise": "fall", "fall": "rise"}[input_edge]
 
+    @property
+    def enabling_edge(self):
+        """The related input's edge that enables a three-state output."""
+        return "rise" if self.sense == "positive_unate" else "fall"
+
+
+def _cube(cell, output, related, sides, others):
+    """(when, held side) of the side states SIDES, which must be every state of some inputs with the rest fixed."""
+    fixed = [name for name in others if len({state[name] for state in sides}) == 1]
+    free  = [name for name in others if name not in fixed]
+    if len(sides) != 2 ** len(free):
+        raise CharacteriseError(f"{cell.name}: {related} to {output} has {len(sides)} side states that no one "
+                                "condition covers, and only an arc with one condition is characterised")
+    when = " & ".join(name if sides[0][name] else f"!{name}" for name in fixed)
+    held = tuple((name, sides[0][name] if name in fixed else 0) for name in others)
+    return when, held
+
 
 def arcs(cell):
-    """The arcs of CELL from its function, each with the one side state that sensitises it."""
+    """The arcs of CELL from its function and three-state condition.
+
+    Each arc holds its free side inputs low and names the fixed ones in its
+    when. A three-state output's enable and disable arcs from one input are
+    one arc of kind three_state, whose run sets the data inputs both ways.
+    """
     names, found = [pin.name for pin in cell.inputs], []
     for output in cell.outputs:
         if output.name not in cell.function:
             raise CharacteriseError(f"{cell.name}: the cell table gives no function for {output.name}")
         try:
             tree = liberty.parse_function(cell.function[output.name])
-            stray = liberty.function_pins(tree) - set(names)
+            off  = liberty.parse_function(cell.three_state.get(output.name, "0"))
+            stray = (liberty.function_pins(tree) | liberty.function_pins(off)) - set(names)
             if stray:
                 raise CharacteriseError(f"{cell.name}: the function of {output.name} names {sorted(stray)}, which are no inputs")
+
+            # Data arcs, where the output is driven
             for related in names:
-                others, sides, follows = [name for name in names if name != related], [], set()
+                others = [name for name in names if name != related]
+                sides, follows = [], set()
                 for levels in itertools.product((0, 1), repeat=len(others)):
                     state = dict(zip(others, levels))
-                    low  = liberty.evaluate(tree, state | {related: 0})
-                    high = liberty.evaluate(tree, state | {related: 1})
-                    if low != high:
-                        sides.append(tuple(state.items()))
-                        follows.add(high == 1)
+                    low, high = state | {related: 0}, state | {related: 1}
+                    if liberty.evaluate(off, low) or liberty.evaluate(off, high):
+                        continue
+                    if liberty.evaluate(tree, low) != liberty.evaluate(tree, high):
+                        sides.append(state)
+                        follows.add(liberty.evaluate(tree, high) == 1)
                 if not sides:
                     continue
-                if len(sides) > 1:
-                    raise CharacteriseError(f"{cell.name}: {related} to {output.name} has {len(sides)} side states, "
-                                            "and only an arc with one is characterised")
+                if len(follows) > 1:
+                    raise CharacteriseError(f"{cell.name}: {related} to {output.name} has {len(sides)} side states of "
+                                            "both senses, and only a unate arc is characterised")
+                when, held = _cube(cell, output.name, related, sides, others)
                 sense = "positive_unate" if follows == {True} else "negative_unate"
-                found.append(Arc(related, output.name, sense, sides[0]))
+                found.append(Arc(related, output.name, sense, held, when))
+
+            # Enable and disable arcs, where the data inputs are free
+            data = liberty.function_pins(tree)
+            for related in sorted(liberty.function_pins(off), key=names.index):
+                others = [name for name in names if name != related and name not in data]
+                sides, enables = [], set()
+                for levels in itertools.product((0, 1), repeat=len(others)):
+                    state = dict(zip(others, levels)) | dict.fromkeys(data, 0)
+                    low, high = liberty.evaluate(off, state | {related: 0}), liberty.evaluate(off, state | {related: 1})
+                    if low != high:
+                        sides.append(dict(zip(others, levels)))
+                        enables.add(low == 1)
+                if not sides:
+                    continue
+                if len(enables) > 1:
+                    raise CharacteriseError(f"{cell.name}: {related} both enables and disables {output.name}")
+                when, held = _cube(cell, output.name, related, sides, others)
+                sense = "positive_unate" if enables == {True} else "negative_unate"
+                found.append(Arc(related, output.name, sense, held, when, "three_state"))
         except LibertyError as error:
             raise CharacteriseError(f"{cell.name}: {error}") from None
     if not found:
@@ -324,6 +375,214 @@ def arc_tables(text, cell, arc, corner, timeline, slews=SLEWS_NS, loads=LOADS_PF
 
 
 # ----------------------------------------------------------------------------
+# Three-state run
+# ----------------------------------------------------------------------------
+# Each grid point has a copy for each level of the data inputs. The related
+# input enables the output at the first edge and releases it at the second.
+# The output starts at the other rail, set by .ic, as signoff starts an
+# enabled output. At four fifths of the enabled window a pull of 100 kOhm to
+# the other rail turns on, the pull of the specification's mode rows, and
+# the release is the time from 50 % of the input's swing until the output
+# has moved a tenth of its swing. A pull is needed because a released output
+# that nothing pulls stays where it was. A pull of 100 kOhm moves a 1 pF load
+# too slowly for a 20-80 % slew, so the release's transition is that of a
+# straight ramp with the slope of its first fifth: the time from a tenth to
+# a fifth of the swing, times six. A 1 pF load at the slow corner settles
+# within a thousandth of its swing only after half the window, which is why
+# the pull waits longer.
+
+PULL_SIEMENS       = 1e-5
+PULL_SHARE         = 0.8
+RELEASE_SHARE      = 0.1
+RELEASE_SLEW_SCALE = (SLEW_UPPER - SLEW_LOWER) / RELEASE_SHARE
+START_SHARE        = 1e-2
+
+
+def _data(cell, arc):
+    """{output level: the levels of the data inputs that give it}, with the side inputs held."""
+    tree  = liberty.parse_function(cell.function[arc.pin])
+    names = [pin.name for pin in cell.inputs if pin.name in liberty.function_pins(tree)]
+    found = {}
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        state = dict(zip(names, levels))
+        found.setdefault(liberty.evaluate(tree, dict(arc.side) | state | {arc.related: 0}), state)
+    if sorted(found) != [0, 1]:
+        raise CharacteriseError(f"{cell.name}: the data inputs of {arc.pin} give it one level alone")
+    return found
+
+
+def three_state_deck(cell, arc, corner, order, slews=SLEWS_NS, loads=LOADS_PF):
+    """ngspice deck of a three-state arc over the whole grid. ORDER is the netlist's port order."""
+    timeline = Timeline.of(loads)
+    related  = cell.pin(arc.related)
+    output   = cell.pin(arc.pin)
+    high_in  = corner.volts(related.domain)
+    high_out = corner.volts(output.domain)
+    data     = _data(cell, arc)
+    pull_on  = timeline.rise + PULL_SHARE * (timeline.fall - timeline.rise)
+    enable   = arc.enabling_edge
+    release  = {"rise": "fall", "fall": "rise"}[enable]
+    lines    = [f"* {cell.name} arc {arc.name} at {corner.name}", OPTIONS]
+    measures = []
+
+    # Pull control, shared by every copy
+    lines.append(f"vpull pull 0 pwl(0 0 {pull_on:.6e} 0 {pull_on + timeline.step:.6e} {PULL_SIEMENS:g})")
+
+    for (slew_at, slew), (load_at, load), level in itertools.product(enumerate(slews), enumerate(loads), (1, 0)):
+        label  = tag(slew_at, load_at)
+        copy   = f"{label}d{level}"
+        node   = {name: _node(name, copy) for name in order}
+        length = ramp(slew)
+        edge   = "rise" if level else "fall"
+        other  = 0.0 if level else high_out
+
+        # Copy, supplies, inputs, load and pull
+        lines.append(f"x_{copy} {' '.join(node[name] for name in order)} {cell.name}")
+        lines += [f"v{node[supply]} {node[supply]} 0 {corner.volts(supply):g}" for supply in SUPPLIES]
+        for name, held in arc.side:
+            lines.append(f"v{node[name]} {node[name]} 0 {held * corner.volts(cell.pin(name).domain):g}")
+        for name, held in data[level].items():
+            lines.append(f"v{node[name]} {node[name]} 0 {held * corner.volts(cell.pin(name).domain):g}")
+        first, second = (0, high_in) if enable == "rise" else (high_in, 0)
+        points = [(0, first), (timeline.rise, first), (timeline.rise + length, second),
+                  (timeline.fall, second), (timeline.fall + length, first)]
+        lines.append(f"v{node[arc.related]} {node[arc.related]} 0 pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")")
+        lines.append(f"c{node[arc.pin]} {node[arc.pin]} 0 {load * PICO:.6e}")
+        lines.append(f"b{node[arc.pin]} {node[arc.pin]} 0 i=v(pull)*(v({node[arc.pin]})-{other:g})")
+        lines.append(f".ic v({node[arc.pin]})={other:g}")
+
+        # Enable delay and slew
+        start = timeline.rise
+        lower, upper = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+        measures.append(f".meas tran start_{edge}_{label} find v({node[arc.pin]}) at={start:.6e}")
+        measures.append(f".meas tran enable_cell_{edge}_{label} trig v({node[arc.related]}) val={DELAY_SHARE * high_in:g} {enable}=1 td={start:.6e} "
+                        f"targ v({node[arc.pin]}) val={DELAY_SHARE * high_out:g} {edge}=1 td={start:.6e}")
+        measures.append(f".meas tran enable_{edge}_transition_{label} trig v({node[arc.pin]}) val={lower * high_out:g} {edge}=1 td={start:.6e} "
+                        f"targ v({node[arc.pin]}) val={upper * high_out:g} {edge}=1 td={start:.6e}")
+        measures.append(f".meas tran v_{edge}_{label} find v({node[arc.pin]}) at={pull_on:.6e}")
+
+        # Release delay, named by the edge of the output's level to Z
+        gone  = "fall" if level else "rise"
+        below = (1 - RELEASE_SHARE) * high_out if level else RELEASE_SHARE * high_out
+        further = (1 - 2 * RELEASE_SHARE) * high_out if level else 2 * RELEASE_SHARE * high_out
+        measures.append(f".meas tran disable_cell_{gone}_{label} trig v({node[arc.related]}) val={DELAY_SHARE * high_in:g} {release}=1 "
+                        f"td={timeline.fall:.6e} targ v({node[arc.pin]}) val={below:g} {gone}=1 td={timeline.fall:.6e}")
+        measures.append(f".meas tran disable_{gone}_transition_{label} trig v({node[arc.pin]}) val={below:g} {gone}=1 td={timeline.fall:.6e} "
+                        f"targ v({node[arc.pin]}) val={further:g} {gone}=1 td={timeline.fall:.6e}")
+
+    lines.append(f".tran {timeline.step / 10:.6e} {timeline.end + timeline.step:.6e} 0 {timeline.step:.6e}")
+    return "\n".join(lines + measures) + "\n", timeline
+
+
+def three_state_names(slews=SLEWS_NS, loads=LOADS_PF):
+    """Every figure that a three-state run must print."""
+    names = []
+    for label in (tag(i, j) for i, j in itertools.product(range(len(slews)), range(len(loads)))):
+        for edge in ("rise", "fall"):
+            names += [f"start_{edge}_{label}", f"enable_cell_{edge}_{label}", f"enable_{edge}_transition_{label}",
+                      f"v_{edge}_{label}", f"disable_cell_{edge}_{label}", f"disable_{edge}_transition_{label}"]
+    return names
+
+
+def three_state_tables(text, cell, arc, corner, slews=SLEWS_NS, loads=LOADS_PF):
+    """(enable tables, disable tables) from the ngspice output TEXT. A missing or unsettled figure raises."""
+    try:
+        found = spice.figures(text, three_state_names(slews, loads), corner.temp)
+    except SpiceError as error:
+        raise CharacteriseError(f"{cell.name} {arc.name} at {corner.name}: {error}") from None
+    high_out = corner.volts(cell.pin(arc.pin).domain)
+    grid     = list(itertools.product(range(len(slews)), range(len(loads))))
+    where    = f"{cell.name} {arc.name} at {corner.name}"
+
+    def rows(value):
+        return [[_figure(value(i, j)) for j in range(len(loads))] for i in range(len(slews))]
+
+    # Every output starts at the other rail and settles at its own.
+    for (i, j), edge in itertools.product(grid, ("rise", "fall")):
+        label, rail = tag(i, j), high_out if edge == "rise" else 0.0
+        start = found[f"start_{edge}_{label}"]
+        if abs(start - (high_out - rail)) > START_SHARE * high_out:
+            raise CharacteriseError(f"{where}, slew {slews[i]} ns, load {loads[j]} pF: {arc.pin} starts its {edge} "
+                                    f"at {start:.4g} V, not at the other rail")
+        level = found[f"v_{edge}_{label}"]
+        if abs(level - rail) > SETTLED_SHARE * high_out:
+            raise CharacteriseError(f"{where}, slew {slews[i]} ns, load {loads[j]} pF: {arc.pin} is {level:.4g} V "
+                                    f"before the pull, not settled at {rail:g} V")
+
+    # Delay and slew of the enable, delay of the release
+    enable, disable = {}, {}
+    for edge in ("rise", "fall"):
+        enable[f"cell_{edge}_ns"] = _table(rows(lambda i, j: found[f"enable_cell_{edge}_{tag(i, j)}"] / NANO), slews, loads, "ns")
+        values = rows(lambda i, j: found[f"enable_{edge}_transition_{tag(i, j)}"] / NANO)
+        if min(map(min, values)) <= 0:
+            raise CharacteriseError(f"{where}: an enabled {edge} slew of zero or less")
+        enable[f"{edge}_transition_ns"] = _table(values, slews, loads, "ns")
+        values = rows(lambda i, j: found[f"disable_cell_{edge}_{tag(i, j)}"] / NANO)
+        if min(map(min, values)) <= 0:
+            raise CharacteriseError(f"{where}: a release delay of zero or less")
+        disable[f"cell_{edge}_ns"] = _table(values, slews, loads, "ns")
+        values = rows(lambda i, j: RELEASE_SLEW_SCALE * found[f"disable_{edge}_transition_{tag(i, j)}"] / NANO)
+        if min(map(min, values)) <= 0:
+            raise CharacteriseError(f"{where}: a released {edge} slew of zero or less")
+        disable[f"{edge}_transition_ns"] = _table(values, slews, loads, "ns")
+    return enable, disable
+
+
+# ----------------------------------------------------------------------------
+# Capacitance of a three-state output
+# ----------------------------------------------------------------------------
+# The output is released and driven by a straight ramp of the middle slew,
+# up and then down. Its capacitance is the charge over the swing, less the
+# standing current of the source, as for an input.
+
+def released(cell, output):
+    """The first input state in which OUTPUT is released."""
+    off = liberty.parse_function(cell.three_state.get(output, "0"))
+    for state in states(cell):
+        if liberty.evaluate(off, state):
+            return state
+    raise CharacteriseError(f"{cell.name}: {output} is released in no input state")
+
+
+def capacitance_deck(cell, output, corner, order):
+    timeline = Timeline.of((CAPACITANCE_LOAD_PF,))
+    state    = released(cell, output)
+    high     = corner.volts(cell.pin(output).domain)
+    node     = {name: _node(name, "c") for name in order}
+    length   = ramp(MIDDLE_SLEW_NS)
+    lines    = [f"* {cell.name} capacitance of {output} at {corner.name}", OPTIONS,
+                f"x_c {' '.join(node[name] for name in order)} {cell.name}"]
+    lines   += [f"v{node[supply]} {node[supply]} 0 {corner.volts(supply):g}" for supply in SUPPLIES]
+    lines   += [f"v{node[name]} {node[name]} 0 {level * corner.volts(cell.pin(name).domain):g}" for name, level in state.items()]
+    points   = [(0, 0), (timeline.rise, 0), (timeline.rise + length, high), (timeline.fall, high), (timeline.fall + length, 0)]
+    lines.append(f"v{node[output]} {node[output]} 0 pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")")
+    for edge in ("rise", "fall"):
+        start, end = timeline.window(edge)
+        lines.append(f".meas tran q_{edge} integ i(v{node[output]}) from={start:.6e} to={end:.6e}")
+        lines.append(f".meas tran i_{edge} find i(v{node[output]}) at={end:.6e}")
+    lines.append(f".tran {timeline.step / 10:.6e} {timeline.end + timeline.step:.6e} 0 {timeline.step:.6e}")
+    return "\n".join(lines) + "\n", timeline
+
+
+def output_capacitance(text, cell, output, corner, timeline):
+    """{rise, fall and mean capacitance in pF} of a released OUTPUT from the ngspice output TEXT."""
+    try:
+        found = spice.figures(text, ["q_rise", "i_rise", "q_fall", "i_fall"], corner.temp)
+    except SpiceError as error:
+        raise CharacteriseError(f"{cell.name} capacitance of {output} at {corner.name}: {error}") from None
+    # The source gives charge on the rising ramp and takes it back on the falling one.
+    high, values = corner.volts(cell.pin(output).domain), {}
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        start, end = timeline.window(edge)
+        values[edge] = _figure(-sign * (found[f"q_{edge}"] - found[f"i_{edge}"] * (end - start)) / high / PICO)
+    if min(values.values()) <= 0:
+        raise CharacteriseError(f"{cell.name}: the released {output} takes no charge, or charge of the wrong sign, "
+                                f"at {corner.name}")
+    return {"rise_capacitance_pF": values["rise"], "fall_capacitance_pF": values["fall"],
+            "capacitance_pF": _figure((values["rise"] + values["fall"]) / 2)}
+
+
+# ----------------------------------------------------------------------------
 # Leakage run
 # ----------------------------------------------------------------------------
 
@@ -365,9 +624,11 @@ def leakage_table(text, cell, corner):
     table = []
     for at, state in enumerate(states(cell)):
 
-        # Each output must hold the level of its function, within 10 % of its swing.
+        # Each driven output must hold the level of its function, within 10 % of its swing.
         for pin in cell.outputs:
             try:
+                if liberty.evaluate(liberty.parse_function(cell.three_state.get(pin.name, "0")), state):
+                    continue
                 level = liberty.evaluate(liberty.parse_function(cell.function[pin.name]), state)
             except LibertyError as error:
                 raise CharacteriseError(f"{cell.name}: {error}") from None
@@ -388,7 +649,7 @@ def leakage_table(text, cell, corner):
 
 def workers(runs):
     """Threads for RUNS ngspice runs. make already runs the corners side by side, one job each."""
-    share = max(1, (os.cpu_count() or 1) // len(cells.corners()))
+    share = max(1, len(os.sched_getaffinity(0)) // len(cells.corners()))
     return max(1, min(runs, share))
 
 
@@ -397,6 +658,18 @@ def _run(deck, corner, netlist, folder):
         return spice.run(spice.compose(corner, deck, [netlist], title=folder.name), folder)
     except SpiceError as error:
         raise CharacteriseError(f"{folder.name} at {corner.name}: {error}") from None
+
+
+def arc_slews(cell, arc, slews):
+    """The slews of ARC's tables: SLEWS for a data input, and three of them for a select of a level shifter.
+
+    A select of a level shifter is an input that carries no level to another
+    supply. It changes seldom, and its arcs cost most of the cell's runs, so
+    its tables take the fastest, the middle and the slowest slew alone.
+    """
+    if not cell.shifter or arc.related in liberty.shifted(cell):
+        return slews
+    return tuple(slew for slew in slews if slew in SELECT_SLEWS_NS) or slews
 
 
 def characterise(cell_name, corner_name, netlist, work, slews=SLEWS_NS, loads=LOADS_PF):
@@ -409,11 +682,14 @@ def characterise(cell_name, corner_name, netlist, work, slews=SLEWS_NS, loads=LO
     work = Path(work)
 
     # Runs, one folder each
+    # The three-state runs are the longest, so they start first.
     jobs = {}
-    for arc in every:
-        deck, timeline = arc_deck(cell, arc, corner, order, slews, loads)
-        jobs[arc.name] = (deck, timeline)
+    for arc in sorted(every, key=lambda arc: arc.kind != "three_state"):
+        maker = three_state_deck if arc.kind == "three_state" else arc_deck
+        jobs[arc.name] = maker(cell, arc, corner, order, arc_slews(cell, arc, slews), loads)
     jobs["leakage"] = (leakage_deck(cell, corner, order), None)
+    for output in cell.three_state:
+        jobs[f"capacitance-{output}"] = capacitance_deck(cell, output, corner, order)
     with concurrent.futures.ThreadPoolExecutor(workers(len(jobs))) as pool:
         running = {name: pool.submit(_run, deck, corner, netlist, work / name) for name, (deck, _) in jobs.items()}
         texts = {name: future.result() for name, future in running.items()}
@@ -421,9 +697,15 @@ def characterise(cell_name, corner_name, netlist, work, slews=SLEWS_NS, loads=LO
     # Tables
     timing = []
     for arc in every:
-        tables = arc_tables(texts[arc.name], cell, arc, corner, jobs[arc.name][1], slews, loads)
-        timing.append({"related_pin": arc.related, "pin": arc.pin, "timing_sense": arc.sense,
-                       "side_inputs": dict(arc.side), **tables})
+        common = {"related_pin": arc.related, "pin": arc.pin, "when": arc.when, "side_inputs": dict(arc.side)}
+        if arc.kind == "three_state":
+            enable, disable = three_state_tables(texts[arc.name], cell, arc, corner, arc_slews(cell, arc, slews), loads)
+            opposite = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[arc.sense]
+            timing.append({**common, "timing_sense": arc.sense, "timing_type": "three_state_enable", **enable})
+            timing.append({**common, "timing_sense": opposite, "timing_type": "three_state_disable", **disable})
+            continue
+        tables = arc_tables(texts[arc.name], cell, arc, corner, jobs[arc.name][1], arc_slews(cell, arc, slews), loads)
+        timing.append({**common, "timing_sense": arc.sense, "timing_type": "combinational", **tables})
     leakage = leakage_table(texts["leakage"], cell, corner)
 
     # Pins
@@ -434,6 +716,10 @@ def characterise(cell_name, corner_name, netlist, work, slews=SLEWS_NS, loads=LO
             entry |= input_capacitance(cell, pin, timing, loads)
         else:
             entry |= {"function": cell.function[pin.name], "max_capacitance_pF": max(loads)}
+            if pin.name in cell.three_state:
+                name = f"capacitance-{pin.name}"
+                entry |= {"three_state": cell.three_state[pin.name],
+                          **output_capacitance(texts[name], cell, pin.name, corner, jobs[name][1])}
         pins[pin.name] = entry
 
     return {
@@ -462,7 +748,7 @@ def input_capacitance(cell, pin, timing, loads):
     """
     found = {}
     for entry in timing:
-        if entry["related_pin"] != pin.name:
+        if entry["related_pin"] != pin.name or "input_capacitance_pF" not in entry:
             continue
         for edge in ("rise", "fall"):
             rows = entry["input_capacitance_pF"][edge]["values_pF"]

@@ -345,17 +345,22 @@ def power_down(cell, output):
     return " + ".join([*(f"!{domain}" for domain in domains), GROUND])
 
 
+def shifted(cell):
+    """The data inputs of a level shifter: those in the function of an output on another supply."""
+    return {name for output in cell.outputs for name in function_pins(parse_function(cell.function[output.name]))
+            if cell.pin(name).domain != output.domain}
+
+
 def voltage_ranges(cell):
     """(input range, output range) of a level shifter over every sign-off corner."""
     every = cells.corners()
     sides = []
     for pins in (cell.inputs, cell.outputs):
         domains = {pin.domain for pin in pins}
-        if len(domains) != 1:
+        if len(domains) != 1 and cell.shifter != "HL_LH":
             raise LibertyError(f"{cell.name} is a level shifter with {'inputs' if pins is cell.inputs else 'outputs'} "
                                f"on {sorted(domains)}, and one side is one supply")
-        domain = domains.pop()
-        volts = [corner.volts(domain) for corner in every]
+        volts = [corner.volts(domain) for corner in every for domain in domains]
         sides.append(f"({_number(min(volts))}, {_number(max(volts))})")
     return sides
 
@@ -412,12 +417,17 @@ def write_cell(out, document, source, templates):
         out.attribute("related_ground_pin", GROUND)
         if pin.direction == "input":
             if cell.shifter:
-                out.attribute("level_shifter_data_pin", "true")
+                if pin.name in shifted(cell):
+                    out.attribute("level_shifter_data_pin", "true")
                 out.attribute("input_signal_level", pin.domain)
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 out.attribute(key, _number(need(stated, f"{source} pin {pin.name}", f"{key}_pF")))
         else:
             out.attribute("function", f'"{cell.function[pin.name]}"')
+            if pin.name in cell.three_state:
+                out.attribute("three_state", f'"{cell.three_state[pin.name]}"')
+                for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                    out.attribute(key, _number(need(stated, f"{source} pin {pin.name}", f"{key}_pF")))
             out.attribute("power_down_function", f'"{power_down(cell, pin)}"')
             out.attribute("max_capacitance", _number(need(stated, f"{source} pin {pin.name}", "max_capacitance_pF")))
             for at, arc in enumerate(arcs):
@@ -428,18 +438,41 @@ def write_cell(out, document, source, templates):
     out.close()
 
 
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
+
+def tables_of(arc, source):
+    """The delay and slew tables of ARC, checking its timing type."""
+    kind = arc.get("timing_type", "combinational")
+    if kind not in TIMING_TYPES:
+        raise LibertyError(f"{source}: the timing type {kind!r} is none of {', '.join(TIMING_TYPES)}")
+    return TIMING
+
+
 def write_arc(out, arc, source, pin, cell, templates):
     related = need(arc, source, "related_pin")
+    when = arc.get("when", "")
+    if when:
+        try:
+            strangers = function_pins(parse_function(when)) - {one.name for one in cell.inputs}
+        except LibertyError as error:
+            raise LibertyError(f"{source}: the condition is garbled ({error})") from None
+        if strangers:
+            raise LibertyError(f"{source}: the condition {when!r} names {sorted(strangers)}, which are no inputs of {cell.name}")
     out.open("timing ()")
     out.attribute("related_pin", f'"{related}"')
     out.attribute("timing_sense", need(arc, source, "timing_sense"))
-    out.attribute("timing_type", "combinational")
-    for kind in TIMING:
+    out.attribute("timing_type", arc.get("timing_type", "combinational"))
+    if when:
+        out.attribute("when", f'"{when}"')
+    for kind in tables_of(arc, source):
         slews, loads, rows = _grid(arc, source, (f"{kind}_ns",), "ns")
         out.table(kind, templates[("delay", slews, loads)], slews, loads, rows)
     out.close()
 
-    # One internal_power group for each supply
+    # One internal_power group for each supply, where the arc has energy
+    if "rise_energy_pJ" not in arc and arc.get("timing_type", "combinational") != "combinational":
+        return
     rises, falls = need(arc, source, "rise_energy_pJ"), need(arc, source, "fall_energy_pJ")
     if set(rises) != set(falls) or not rises:
         raise LibertyError(f"{source}: the rise and fall energy tables name different supplies")
@@ -448,6 +481,8 @@ def write_arc(out, arc, source, pin, cell, templates):
             continue
         out.open("internal_power ()")
         out.attribute("related_pin", f'"{related}"')
+        if when:
+            out.attribute("when", f'"{when}"')
         out.attribute("related_pg_pin", supply)
         for kind, edge in (("rise_power", "rise_energy_pJ"), ("fall_power", "fall_energy_pJ")):
             slews, loads, rows = _grid(arc, source, (edge, supply), "pJ")
@@ -461,11 +496,11 @@ def templates_of(documents):
     for source, document in documents:
         for at, arc in enumerate(need(document, source, "arcs")):
             where = f"{source} arc {at}"
-            for kind in TIMING:
+            for kind in tables_of(arc, where):
                 slews, loads, _ = _grid(arc, where, (f"{kind}_ns",), "ns")
                 found.setdefault(("delay", slews, loads), None)
             for edge in ("rise_energy_pJ", "fall_energy_pJ"):
-                for supply in need(arc, where, edge):
+                for supply in arc.get(edge, {}) if arc.get("timing_type", "combinational") != "combinational" else need(arc, where, edge):
                     slews, loads, _ = _grid(arc, where, (edge, supply), "pJ")
                     found.setdefault(("energy", slews, loads), None)
     named, counts = {}, {}

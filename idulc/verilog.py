@@ -6,13 +6,20 @@
 continuous assignment and a specify block. Each path delay is the Liberty
 entry at the middle slew and the 45 fF load, rise and fall.
 
+A three-state output is 1'bz while its Liberty three_state expression is
+true. A timing group with a `when` becomes a conditional path, and the
+enable and disable groups of a select pin become one path with the six
+delays 01, 10, 0z, z1, 1z and z0.
+
 The model has no supply ports, as the kit's own stdcell models have none.
 
 Usage: python -m idulc.verilog CELL TYPICAL.lib OUT.v
 """
 
+import itertools
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from idulc import cells, liberty
@@ -23,11 +30,27 @@ from idulc.liberty import LibertyError
 GENERATOR = "idulc.verilog"
 TIMESCALE = "`timescale 1ns/1ps"
 OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^"}
-POLARITY  = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
+ENABLE    = "three_state_enable"
+DISABLE   = "three_state_disable"
 
 
 class VerilogError(Exception):
     """A cell or Liberty file from which no true model can be written."""
+
+
+@dataclass(frozen=True)
+class SpecifyPath:
+    related: str
+    output: str
+    condition: object       # tree of the Liberty when, or None
+    delays: tuple           # ns: rise and fall, or 01, 10, 0z, z1, 1z and z0
+
+    def line(self):
+        # Write every path without polarity, as the kit's models do,
+        # because Yosys refuses a polarity joined to => (its issue 2675).
+        delays = ", ".join(f"{delay:.6g}" for delay in self.delays)
+        path = f"({self.related} => {self.output}) = ({delays});"
+        return f"    {path}" if self.condition is None else f"    if {bracketed(self.condition)} {path}"
 
 
 # ----------------------------------------------------------------------------
@@ -53,6 +76,18 @@ def expression(tree):
     return f"1'b{tree}"
 
 
+def bracketed(tree):
+    """A function tree as a Verilog expression inside one pair of brackets."""
+    text = expression(tree)
+    return text if isinstance(tree, tuple) and tree[0] != "!" else f"({text})"
+
+
+def truth(tree, names):
+    """The levels of TREE over every level of NAMES. No tree is always true."""
+    return [1 if tree is None else liberty.evaluate(tree, dict(zip(names, levels)))
+            for levels in itertools.product((0, 1), repeat=len(names))]
+
+
 def time_scale(group):
     """Nanoseconds per Liberty time unit."""
     text = group.get("time_unit", "").strip().lower()
@@ -71,34 +106,117 @@ def load_scale(group):
 
 
 # ----------------------------------------------------------------------------
-# Model
+# Arcs
 # ----------------------------------------------------------------------------
 
+def three_state(cell, stated):
+    """The Liberty three_state tree of the output pin group STATED, or None, as the cell table has it."""
+    names = [pin.name for pin in cell.inputs]
+    table = cell.three_state.get(stated.name)
+    text = stated.get("three_state")
+    if (table is None) != (text is None):
+        raise VerilogError(f"the Liberty three_state of {cell.name}/{stated.name} is {text!r}, "
+                           f"and the cell table has {table!r}")
+    if text is None:
+        return None
+    tree = liberty.parse_function(text)
+    if stray := liberty.function_pins(tree) - set(names):
+        raise VerilogError(f"the Liberty three_state of {cell.name}/{stated.name} names {sorted(stray)}, "
+                           "which are no inputs")
+    if truth(tree, names) != truth(liberty.parse_function(table), names):
+        raise VerilogError(f"the Liberty three_state of {cell.name}/{stated.name} is {text!r}, "
+                           f"and the cell table has {table!r}")
+    return tree
+
+
+def condition(cell, output, related, timing):
+    """The when of TIMING as a tree, or None where it has none."""
+    text = timing.get("when")
+    if text is None:
+        return None
+    try:
+        tree = liberty.parse_function(text)
+    except LibertyError as error:
+        raise VerilogError(f"{cell.name}: the when of the arc {related} to {output} can't be read ({error})") from None
+    others = {pin.name for pin in cell.inputs} - {related}
+    if stray := liberty.function_pins(tree) - others:
+        raise VerilogError(f"{cell.name}: the when {text!r} of the arc {related} to {output} names "
+                           f"{sorted(stray)}, which are no other inputs")
+    return tree
+
+
+def arcs(stated, related, kinds):
+    """The timing groups of the pin group STATED from RELATED whose type is one of KINDS."""
+    return [timing for timing in stated.all("timing")
+            if timing.get("related_pin", "").split() == [related] and timing.get("timing_type", "combinational") in kinds]
+
+
+def delay(cell, arc, timing, edge, scale, farads):
+    tables = timing.all(f"cell_{edge}")
+    if len(tables) != 1:
+        raise VerilogError(f"{cell.name}: the arc {arc} has no cell_{edge}")
+    return liberty.entry(tables[0], MIDDLE_SLEW_NS / scale, MIDDLE_LOAD_PF / farads) * scale
+
+
 def paths(cell, group, scale, farads):
-    """[(input, output, sense, rise ns, fall ns)] for every arc that the function needs."""
+    """The specify paths of every arc that the function and the three_state of each output need."""
     pins = {pin.name: pin for pin in group.all("pin")}
+    names = [pin.name for pin in cell.inputs]
     found = []
     for output in cell.outputs:
         if output.name not in pins:
             raise VerilogError(f"the Liberty cell {cell.name} has no pin {output.name}")
         stated = pins[output.name]
         tree = liberty.parse_function(stated.get("function", ""))
-        names = [pin.name for pin in cell.inputs]
         if stray := liberty.function_pins(tree) - set(names):
             raise VerilogError(f"the Liberty function of {cell.name}/{output.name} names {sorted(stray)}, which are no inputs")
+
+        # Data arcs, one plain arc or one arc for each when
         for related in sorted(liberty.function_pins(tree), key=names.index):
-            timings = [timing for timing in stated.all("timing") if timing.get("related_pin", "").split() == [related]]
-            if len(timings) != 1:
+            timings = arcs(stated, related, ("combinational",))
+            conditions = [condition(cell, output.name, related, timing) for timing in timings]
+            plain = [timing for timing, when in zip(timings, conditions) if when is None]
+            if not timings or (plain and len(timings) != 1):
                 raise VerilogError(f"{cell.name}: Liberty has {len(timings)} arcs from {related} to {output.name}, not one")
-            timing, delays = timings[0], {}
-            for edge in ("rise", "fall"):
-                tables = timing.all(f"cell_{edge}")
-                if len(tables) != 1:
-                    raise VerilogError(f"{cell.name}: the arc {related} to {output.name} has no cell_{edge}")
-                delays[edge] = liberty.entry(tables[0], MIDDLE_SLEW_NS / scale, MIDDLE_LOAD_PF / farads) * scale
-            found.append((related, output.name, timing.get("timing_sense", "non_unate"), delays["rise"], delays["fall"]))
+            levels = [tuple(truth(when, names)) for when in conditions]
+            if not plain and len(set(levels)) != len(levels):
+                raise VerilogError(f"{cell.name}: two arcs from {related} to {output.name} have the same when")
+            for timing, when in zip(timings, conditions):
+                arc = f"{related} to {output.name}"
+                rise, fall = (delay(cell, arc, timing, edge, scale, farads) for edge in ("rise", "fall"))
+                found.append(SpecifyPath(related, output.name, when, (rise, fall)))
+
+        # Select arcs, an enable and a disable for each pin of three_state
+        enable_tree = three_state(cell, stated)
+        if enable_tree is None:
+            continue
+        for related in sorted(liberty.function_pins(enable_tree), key=names.index):
+            chosen = {}
+            for kind in (ENABLE, DISABLE):
+                timings = arcs(stated, related, (kind,))
+                if len(timings) != 1:
+                    raise VerilogError(f"{cell.name}: Liberty has {len(timings)} {kind} arcs from {related} "
+                                       f"to {output.name}, not one")
+                chosen[kind] = timings[0]
+            when, other = (condition(cell, output.name, related, chosen[kind]) for kind in (ENABLE, DISABLE))
+            if truth(when, names) != truth(other, names):
+                raise VerilogError(f"{cell.name}: the enable and disable arcs from {related} to {output.name} "
+                                   "have different whens")
+            delays = {(kind, edge): delay(cell, f"{kind} {related} to {output.name}", chosen[kind], edge, scale, farads)
+                      for kind in (ENABLE, DISABLE) for edge in ("rise", "fall")}
+
+            # A disable's rise is 0 to Z and its fall 1 to Z. The outputs
+            # 01 and 10 take the enable's delays to 1 and to 0.
+            found.append(SpecifyPath(related, output.name, when,
+                                     (delays[ENABLE, "rise"],  delays[ENABLE, "fall"],
+                                      delays[DISABLE, "rise"], delays[ENABLE, "rise"],
+                                      delays[DISABLE, "fall"], delays[ENABLE, "fall"])))
     return found
 
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
 
 def model(cell_name, lib):
     """The Verilog text of CELL_NAME from the typical Liberty file LIB."""
@@ -128,6 +246,10 @@ def model(cell_name, lib):
         f"// {cell.name}.v  Verilog model of {cell.name}",
         f"// Generated by {GENERATOR} from {lib}, characterised on {netlist[1]}. Do not edit.",
         f"// Each specify delay is the Liberty entry at slew {MIDDLE_SLEW_NS:g} ns and load {MIDDLE_LOAD_PF:g} pF.",
+    ]
+    if cell.three_state:
+        lines.append("// A three-state path gives 01, 10, 0z, z1, 1z and z0, where 01 and 10 are z1 and z0.")
+    lines += [
         "",
         TIMESCALE,
         "`celldefine",
@@ -138,18 +260,21 @@ def model(cell_name, lib):
     lines.append("")
 
     # Function
+    pins = {pin.name: pin for pin in group.all("pin")}
     for output in cell.outputs:
-        pins = group.all("pin")
-        function = next(pin for pin in pins if pin.name == output.name).get("function")
+        function = pins[output.name].get("function")
         if not function:
             raise VerilogError(f"the Liberty pin {cell.name}/{output.name} has no function")
-        lines.append(f"  assign {output.name} = {expression(liberty.parse_function(function))};")
+        value = expression(liberty.parse_function(function))
+        released = three_state(cell, pins[output.name])
+        if released is not None:
+            value = f"{expression(released)} ? 1'bz : {value}"
+        lines.append(f"  assign {output.name} = {value};")
     lines.append("")
 
     # Specify
     lines.append("  specify")
-    for related, output, sense, rise, fall in paths(cell, group, scale, farads):
-        lines.append(f"    ({related} {POLARITY.get(sense, '')}=> {output}) = ({rise:.6g}, {fall:.6g});")
+    lines += [path.line() for path in paths(cell, group, scale, farads)]
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

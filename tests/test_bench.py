@@ -48,9 +48,10 @@ def leveldown():
 def test_table_holds_each_cell_with_its_decks_and_kit():
     found = {entry.cell: (entry.decks, entry.kit, entry.adapted, entry.worst) for entry in bench.BENCHED}
     assert found == {
-        "idulc_levelup_1":   (("levelup_1_transient", "levelup_1_lowest_vddl"), "sg13g2_LevelUp", "whole", True),
-        "idulc_leveldown_1": (("leveldown_1_transient", "leveldown_1_lowest_input"), "sg13g2_LevelDown", "core", False),
-        "idulc_universal_1": ((), None, None, False),
+        "idulc_levelup_1":   (("levelup_1_transient", "levelup_1_lowest_vddl"), "sg13g2_LevelUp", "whole",
+                              ("levelup_1_transient", "levelup_1_lowest_vddl")),
+        "idulc_leveldown_1": (("leveldown_1_transient", "leveldown_1_lowest_input"), "sg13g2_LevelDown", "core", ()),
+        "idulc_universal_1": ((), None, None, ("universal_1_transient", "universal_1_lowest_vddl")),
     }
 
 
@@ -58,7 +59,8 @@ def test_table_holds_the_decks_on_our_cells_alone():
     found = {entry.cell: entry.alone for entry in bench.BENCHED}
     assert found == {"idulc_levelup_1":   ("levelup_1_power_up",),
                      "idulc_leveldown_1": ("leveldown_1_power_up",),
-                     "idulc_universal_1": ("universal_1_modes", "universal_1_power_up")}
+                     "idulc_universal_1": ("universal_1_modes", "universal_1_power_up", "universal_1_transient",
+                                           "universal_1_lowest_vddl", "universal_1_mode_change")}
     assert bench.LEVELUP.benches == ("levelup_1_transient", "levelup_1_lowest_vddl", "levelup_1_power_up")
 
 
@@ -153,8 +155,14 @@ def test_unknown_cell_fails():
         bench.benched("nokit_cell")
 
 
-def test_only_the_level_up_reads_worst_points():
-    assert bench.worst_decks() == ("levelup_1_transient", "levelup_1_lowest_vddl")
+def test_only_the_up_converting_cells_read_worst_points():
+    assert bench.worst_decks() == ("levelup_1_transient", "levelup_1_lowest_vddl",
+                                   "universal_1_transient", "universal_1_lowest_vddl")
+
+
+def test_a_worst_bench_that_the_cell_lacks_fails():
+    with pytest.raises(BenchError, match="which are none of its benches"):
+        bench.Benched("idulc_universal_1", (), None, None, None, ("nokit_transient",), ("universal_1_modes",))
 
 
 def test_the_level_down_has_the_ports_of_the_level_up():
@@ -404,13 +412,22 @@ def test_points_are_the_corners_then_the_worst_points():
     assert (worst.vddl, worst.vddh, worst.temp, worst.corner.process) == (1.08, 3.0, -40.0, "ss")
 
 
-def test_the_project_has_seven_points():
+def test_the_project_has_six_points():
     found = bench.points()
-    assert len(found) == 7 and len({point.name for point in found}) == 7
+    assert len(found) == 6 and len({point.name for point in found}) == 6
+    assert [point.name for point in found[3:]] == ["slow_1p08V_3p00V_125C_vddh3p0_tempm40",
+                                                   "slow_1p08V_3p00V_125C_vddh3p6_tempm40",
+                                                   "slow_1p08V_3p00V_125C_vddh3p6_temp125"]
+
+
+def test_worst_rows_join_their_points():
+    name, found = bench.worst_conditions(case("worst_differ.toml"))
+    assert name == "slow_1p08V_3p00V_125C"
+    assert found == ((3.0, -40.0), (3.0, 125.0), (3.0, 150.0), (3.6, -40.0), (3.6, 125.0), (3.6, 150.0))
 
 
 @pytest.mark.parametrize("name, message", [
-    ("worst_differ.toml",           "name different conditions"),
+    ("worst_two_corners.toml",      "name different corners"),
     ("worst_none.toml",             "no row of levelup_1_transient"),
     ("worst_garbled.toml",          "no readable rows"),
     ("worst_other_condition.toml",  "needs one corner and at"),
@@ -443,7 +460,7 @@ def test_run_without_a_netlist_fails_and_leaves_no_result(tmp_path, monkeypatch)
 
 def test_every_cell_bench_and_point_is_a_job(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
-    assert len(found) == 2 * 2 * 7 + 2 * 2 * 3 + 2 * 3 + 2 * 3
+    assert len(found) == 2 * 2 * 6 + 2 * 2 * 3 + 2 * 3 + 3 * 3 + 2 * 6
     assert len(set(found)) == len(found)
     assert found[0].bench == "levelup_1_lowest_vddl"
     assert found[0].result == tmp_path / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C.json"
@@ -456,7 +473,8 @@ def test_the_level_down_runs_at_the_named_corners_alone(tmp_path):
     corners = [corner.name for corner in cells.corners()]
     assert len(down) == 2 * 2 * 3 + 3
     assert all(job.point.name in corners and job.point.named for job in down)
-    assert {job.cell for job in found if job.point.name not in corners} == {"idulc_levelup_1", "sg13g2_LevelUp"}
+    assert {job.cell for job in found if job.point.name not in corners} == {"idulc_levelup_1", "sg13g2_LevelUp",
+                                                                          "idulc_universal_1"}
 
 
 @pytest.mark.parametrize("cell, kit, name", [
@@ -472,11 +490,12 @@ def test_power_up_runs_on_our_cell_alone_at_the_three_corners(tmp_path, cell, ki
     assert found[0].result == tmp_path / cell / name / "typ_1p20V_3p30V_25C.json"
 
 
-def test_the_level_up_runs_its_shared_decks_at_the_worst_points_still(tmp_path):
+def test_the_up_converting_cells_run_their_worst_decks_at_the_worst_points(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
     worst = {(job.cell, job.bench) for job in found if not job.point.named}
     assert worst == {(cell, name) for cell in ("idulc_levelup_1", "sg13g2_LevelUp")
-                     for name in ("levelup_1_transient", "levelup_1_lowest_vddl")}
+                     for name in ("levelup_1_transient", "levelup_1_lowest_vddl")} | \
+                    {("idulc_universal_1", name) for name in ("universal_1_transient", "universal_1_lowest_vddl")}
 
 
 @pytest.mark.parametrize("kit, name", [
@@ -504,10 +523,11 @@ def test_the_kit_level_down_files_under_its_own_name(tmp_path):
 
 def test_sweeps_come_first(tmp_path):
     found = [job.bench for job in bench.jobs(tmp_path, bench.points())]
-    sweeps = 2 * 7 + 2 * 3 + 3 * 3
-    assert set(found[:sweeps]) == {"levelup_1_lowest_vddl", "leveldown_1_lowest_input",
+    sweeps = 2 * 6 + 2 * 3 + 3 * 3 + 6
+    assert set(found[:sweeps]) == {"levelup_1_lowest_vddl", "leveldown_1_lowest_input", "universal_1_lowest_vddl",
                                    "levelup_1_power_up", "leveldown_1_power_up", "universal_1_power_up"}
-    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient", "universal_1_modes"}
+    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient", "universal_1_modes",
+                                   "universal_1_transient", "universal_1_mode_change"}
 
 
 def test_failed_run_exits_non_zero_naming_its_point(tmp_path, monkeypatch, capsys):

@@ -102,18 +102,32 @@ def test_sheet_prints_both_cells_and_limits(tmp_path):
 def test_levelup_sheet_names_its_worst_points_and_limits(tmp_path):
     text = sheet_text(tmp_path, UP)
     assert "Delays run from 50 % of VDDL on A to 50 % of VDDH on Y." in text
-    assert "VDDH at 3.00 V and 3.60 V, and -40 C and 125 C." in text
+    assert "at VDDH 3.00 V and -40 C, and at VDDH 3.60 V and -40 C and 125 C. The slow corner itself " \
+           "stands for VDDH 3.00 V and 125 C." in text
     assert "   * - ss, 1.08 V, 3.6 V, 125 C" in text
+    assert "ss, 1.08 V, 3 V, 125 C" not in text
     assert "The specification requires at most 1 V at every point." in text
     assert "6 Lowest Stable VDDL\n--------------------\n" in text
 
 
-@pytest.mark.parametrize("damage", ["missing_point", "missing_figure", "garbled", "no_kit"])
+def test_levelup_sheet_over_a_whole_grid_of_worst_points(tmp_path):
+    spec = datasheet.limits()
+    hot, corner = (SLOW, 3.6, 125.0), (SLOW, 3.0, 125.0)
+    spec |= {(name, corner): value for (name, place), value in spec.items() if place == hot}
+    text = sheet_text(tmp_path, UP, spec)
+    assert "The worst points use the slow models with VDDL at its slow value, VDDH at 3.00 V and 3.60 V, " \
+           "and -40 C and 125 C. The limit" in text
+    assert len(re.findall(r"^   \* - ss, 1.08 V, 3 V, 125 C\n", text, re.M)) == 3
+
+
+@pytest.mark.parametrize("damage", ["missing_point", "missing_worst_point", "missing_figure", "garbled", "no_kit"])
 def test_missing_or_garbled_result_fails(tmp_path, damage):
     folder = results(tmp_path / "bench")
     target = folder / UP.cell / UP.transient / f"{TYPICAL}.json"
     if damage == "missing_point":
         target.unlink()
+    elif damage == "missing_worst_point":
+        (folder / UP.kit / UP.lowest.bench / f"{SLOW}_vddh3.6_temp-40.json").unlink()
     elif damage == "missing_figure":
         edit(target, lambda one: one["figures"].pop("fall_ps"))
     elif damage == "garbled":
@@ -371,3 +385,230 @@ def test_power_sequencing_limits_unequal_between_corners_fail(tmp_path, sheet):
     spec[(f"{sheet.sequencing.bench}.static_na", SLOW)] = (None, 400)
     with pytest.raises(DatasheetError, match="at the corners"):
         sheet_text(tmp_path, sheet, spec)
+
+
+# ----------------------------------------------------------------------------
+# idulc_universal_1
+# ----------------------------------------------------------------------------
+
+UNIVERSAL = datasheet.SHEETS["idulc_universal_1"]
+WORST     = ("slow_1p08V_3p00V_125C_vddh3p0_tempm40", "slow_1p08V_3p00V_125C_vddh3p6_tempm40",
+             "slow_1p08V_3p00V_125C_vddh3p6_temp125")
+HOT       = "   * - ss, 1.08 V, 3.6 V, 125 C\n"
+
+
+def universal_inputs(tmp_path):
+    """The bench folder and Liberty files of the made-up universal results."""
+    folder = tmp_path / "bench"
+    for one in json.loads((CASES / "universal_results.json").read_text()):
+        place = folder / one["cell"] / one["bench"]
+        place.mkdir(parents=True, exist_ok=True)
+        (place / f"{one['point']}.json").write_text(json.dumps(one))
+    paths = []
+    for corner in cells.corners():
+        path = tmp_path / f"idulc_{corner.name}.lib"
+        shutil.copy(CASES / "universal_cap.lib", path)
+        paths.append(str(path))
+    return folder, paths
+
+
+def universal_text(tmp_path, spec=None):
+    folder, paths = universal_inputs(tmp_path)
+    return datasheet.write(UNIVERSAL, folder, paths, "a test run", spec or datasheet.limits())
+
+
+def row(*cells_of_row):
+    """A list-table row of CELLS_OF_ROW."""
+    return f"   * - {cells_of_row[0]}\n" + "".join(f"     - {one}\n" for one in cells_of_row[1:])
+
+
+def test_universal_sheet_has_its_sections(tmp_path):
+    text = universal_text(tmp_path)
+    assert text.startswith("..\n   ----") and "\n=================\nidulc_universal_1\n=================\n" in text
+    assert re.findall(r"^\d+ (.+)\n-+\n", text, re.M) == [
+        "Function", "Conditions", "Delay", "Power", "Output Swing", "Modes", "Mode Changes",
+        "Lowest Stable VDDL", "The Reference Paper", "Power Sequencing"]
+    lines = text.split("\n")
+    assert all(len(lines[index + 1]) == len(line) for index, line in enumerate(lines[:-1])
+               if re.fullmatch(r"\d+ .+", line) and re.fullmatch(r"-+", lines[index + 1]))
+    assert "sg13g2" not in text and "kit's cell" not in text
+
+
+def test_universal_select_and_pin_tables(tmp_path):
+    text = section(universal_text(tmp_path), "Function")
+    assert row("0", "0", "block", "released", "0") + row("0", "1", "down", "released", "AH on VDDL") + \
+        row("1", "0", "up", "AL on VDDH", "0") + row("1", "1", "block", "released", "0") in text
+    assert row("AH", "input", "pad", "VDDH", "5.4", "5.4", "5.4") in text
+    assert row("S1", "input", "core", "VDDL", "3.1", "3.1", "3.1") in text
+    assert row("YH", "output", "pad", "VDDH", "6.6", "6.6", "6.6") in text
+    assert row("YL", "output", "core", "VDDL", "none", "none", "none") in text
+    assert "and of YH with its driver off" in text
+
+
+def test_universal_capacitance_of_each_corner_in_its_column(tmp_path):
+    folder, paths = universal_inputs(tmp_path)
+    slow = next(path for path in paths if SLOW in path)
+    Path(slow).write_text(Path(slow).read_text().replace("0.00664", "0.00712"))
+    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    assert row("YH", "output", "pad", "VDDH", "6.6", "7.1", "6.6") in text
+
+
+def test_universal_delays_stand_in_their_cells(tmp_path):
+    text = section(universal_text(tmp_path), "Delay")
+    assert row(TYPICAL, "512", "547", "at most 740") in text
+    assert row(SLOW, "1031", "1113", "at most 1490") in text
+    assert row("ss, 1.08 V, 3 V, -40 C", "903", "951", "at most 1800") in text
+    assert HOT + "     - 1347\n     - 1298\n     - at most 1800\n" in text
+    assert row("fast_1p32V_3p60V_m40C", "151", "166", "at most 260") in text
+    assert "The slowest edge of YH is the rise at ss, 1.08 V, 3.6 V, 125 C" in text
+    assert "Delays run from 50 % of VDDL on AL to 50 % of VDDH on YH in up mode, and from 50 % of VDDH " \
+           "on AH to 50 % of VDDL on YL in down mode." in universal_text(tmp_path / "again")
+
+
+@pytest.mark.parametrize("point, edge, value, label", [
+    ("slow_1p08V_3p00V_125C_vddh3p0_tempm40", "fall", 1400.0, "the fall at ss, 1.08 V, 3 V, -40 C"),
+    ("fast_1p32V_3p60V_m40C",                 "rise", 1500.0, "the rise at fast_1p32V_3p60V_m40C"),
+    ("slow_1p08V_3p00V_125C_vddh3p6_temp125", "fall", 1347.5, "the fall at ss, 1.08 V, 3.6 V, 125 C"),
+])
+def test_universal_names_the_slowest_edge_in_either_order(tmp_path, point, edge, value, label):
+    folder, paths = universal_inputs(tmp_path)
+    edit(folder / UNIVERSAL.cell / UNIVERSAL.transient / f"{point}.json",
+         lambda one: one["figures"].update({f"yh_{edge}_ps": value}))
+    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    assert f"The slowest edge of YH is {label}, the worst supply case of the table." in text
+
+
+def test_universal_worst_points_are_those_of_the_rows(tmp_path):
+    text = universal_text(tmp_path)
+    assert "at VDDH 3.00 V and -40 C, and at VDDH 3.60 V and -40 C and 125 C." in text
+    assert "The slow corner itself stands for VDDH 3.00 V and 125 C." in text
+    assert "ss, 1.08 V, 3 V, 125 C" not in text
+    assert len(re.findall(r"^   \* - ss, ", text, re.M)) == 3 + 3 + 3
+
+
+def test_universal_limit_of_each_worst_point(tmp_path):
+    spec = datasheet.limits()
+    cold = (SLOW, 3.0, -40.0)
+    assert spec[("universal_1_transient.yh_rise_ps", cold)] == (None, 1800)
+    assert spec[("universal_1_transient.yh_fall_ps", (SLOW, 3.6, 125.0))] == (None, 1800)
+    assert (("universal_1_transient.yh_rise_ps", (SLOW, 3.0, 125.0))) not in spec
+    spec[("universal_1_transient.yh_rise_ps", cold)] = spec[("universal_1_transient.yh_fall_ps", cold)] = (None, 1700)
+    text = section(universal_text(tmp_path, spec), "Delay")
+    assert row("ss, 1.08 V, 3 V, -40 C", "903", "951", "at most 1700") in text
+    assert HOT + "     - 1347\n     - 1298\n     - at most 1800\n" in text
+
+
+def test_universal_ignores_a_worst_point_that_no_row_names(tmp_path):
+    folder, paths = universal_inputs(tmp_path)
+    place = folder / UNIVERSAL.cell / UNIVERSAL.transient
+    stale = json.loads((place / f"{WORST[2]}.json").read_text()) | {"point": f"{SLOW}_vddh3p0_temp125", "vddh": 3.0}
+    (place / f"{SLOW}_vddh3p0_temp125.json").write_text(json.dumps(stale))
+    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    assert "ss, 1.08 V, 3 V, 125 C" not in text
+
+
+def test_universal_power_swing_and_lowest_stand_in_their_cells(tmp_path):
+    text = universal_text(tmp_path)
+    power = section(text, "Power")
+    assert row(SLOW, "41.7", "84.9", "127.3", "44.4", "10.8", "at most 98") in power
+    assert "The wave drives AL in up mode and AH in down mode." in power
+    swing = section(text, "Output Swing")
+    assert "The specification requires each low level at most 5 % and each high level at least 95 %." in swing
+    assert HOT + "     - 0.04\n     - 99.93\n" in swing
+    assert "Levels of YL at 1 pF (% of VDDL)" in swing and row("fast_1p32V_3p60V_m40C", "0.00", "100.00") in swing
+    lowest = section(text, "Lowest Stable VDDL")
+    assert row("ss, 1.08 V, 3.6 V, -40 C", "0.93") in lowest and HOT + "     - 0.90\n" in lowest
+    assert "The specification requires at most 1 V at every point." in lowest
+
+
+def test_universal_modes_and_sequencing_stand_in_their_cells(tmp_path):
+    text = universal_text(tmp_path)
+    assert row("YH in down mode, pulled to VDDH (% of VDDH)", "99.98", "99.87", "99.99", "at least 95") in \
+        section(text, "Modes")
+    changes = section(text, "Mode Changes")
+    assert row("Peak current of AH at its switch-off (uA)", "87.3", "121.5", "64.7") in changes
+    assert row("Charge through AL at its switch-off (fC)", "1.37", "2.84", "0.96") in changes
+    assert row("Charge through AH at its switch-off (fC)", "3.12", "5.47", "2.28", "at most 35") in changes
+    assert row("Excursion of YH (% of VDDH)", "8.41", "8.92", "7.73", "at most 10") in changes
+    sequencing = section(text, "Power Sequencing")
+    assert row("Current of all supplies, both up (nA)", "3.86", "61.40", "1.92", "at most 100") in sequencing
+    assert row("YL from the nearer rail after VDDH falls in down mode (% of VDDL)",
+               "0.02", "0.08", "0.01", "at most 5") in sequencing
+    assert "overdrive" not in text
+
+
+def test_universal_paper_stands_where_the_kit_would(tmp_path):
+    text = section(universal_text(tmp_path), "The Reference Paper")
+    assert row("Up-conversion delay at 45 fF (ps)", "80.35", "512 and 547") in text
+    assert row("Down-conversion delay at 45 fF (ps)", "80.43", "233 and 251") in text
+    assert row("Average power at 10 fF (uW)", "17.23", "48.3") + row("Average power at 45 fF (uW)", "19.89", "96.4") + \
+        row("Average power at 90 fF (uW)", "23.27", "145.1") + row("Lowest stable up-conversion input (V)", "0.65", "0.84") \
+        in text
+    assert "no pass marks" in text
+
+
+@pytest.mark.parametrize("damage", ["no_worst_point", "no_mode_change", "no_lowest_corner", "no_yl_delay",
+                                    "text_figure", "endless_figure", "garbled", "text_vddh", "two_at_one_point"])
+def test_universal_missing_or_garbled_result_fails(tmp_path, damage):
+    folder, paths = universal_inputs(tmp_path)
+    transient = folder / UNIVERSAL.cell / UNIVERSAL.transient
+    if damage == "no_worst_point":
+        (transient / f"{WORST[0]}.json").unlink()
+    elif damage == "no_mode_change":
+        shutil.rmtree(folder / UNIVERSAL.cell / UNIVERSAL.mode_change.bench)
+    elif damage == "no_lowest_corner":
+        (folder / UNIVERSAL.cell / UNIVERSAL.lowest.bench / f"{TYPICAL}.json").unlink()
+    elif damage == "no_yl_delay":
+        edit(transient / f"{SLOW}.json", lambda one: one["figures"].pop("yl_fall_ps"))
+    elif damage == "text_figure":
+        edit(transient / f"{WORST[1]}.json", lambda one: one["figures"].update(yh_rise_ps="fast"))
+    elif damage == "endless_figure":
+        edit(folder / UNIVERSAL.cell / UNIVERSAL.modes.bench / f"{SLOW}.json",
+             lambda one: one["figures"].update(up_yl_pct=float("nan")))
+    elif damage == "garbled":
+        (folder / UNIVERSAL.cell / UNIVERSAL.sequencing.bench / f"{TYPICAL}.json").write_text('{"point": ')
+    elif damage == "text_vddh":
+        edit(transient / f"{WORST[2]}.json", lambda one: one.update(vddh="high"))
+    else:
+        shutil.copy(transient / f"{WORST[2]}.json", transient / f"{SLOW}_vddh3p6_temp125_again.json")
+        edit(transient / f"{SLOW}_vddh3p6_temp125_again.json", lambda one: one.update(point=f"{SLOW}_again"))
+    with pytest.raises(DatasheetError):
+        datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("related_power_pin : VDDH ;\n      related_ground_pin : VSS ;\n      capacitance : 0.00538",
+     "related_power_pin : VDDL ;\n      related_ground_pin : VSS ;\n      capacitance : 0.00538"),
+    ("capacitance : 0.00664 ;", ""),
+    ("capacitance : 0.00307 ;", "capacitance : small ;"),
+    ("pin (YL) {", "pin (YLB) {"),
+    ("capacitive_load_unit (1, pf) ;", ""),
+])
+def test_universal_liberty_unlike_the_cell_table_fails(tmp_path, old, new):
+    folder, paths = universal_inputs(tmp_path)
+    fast = next(path for path in paths if "fast" in path)
+    assert old in Path(fast).read_text()
+    Path(fast).write_text(Path(fast).read_text().replace(old, new))
+    with pytest.raises(DatasheetError):
+        datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+
+
+@pytest.mark.parametrize("row_name", ["universal_1_transient.yh_rise_ps", "universal_1_modes.up_yl_pct",
+                                      "universal_1_lowest_vddl.vddl_v"])
+def test_universal_without_a_row_fails(tmp_path, row_name):
+    spec = {key: value for key, value in datasheet.limits().items() if key[0] != row_name}
+    with pytest.raises(DatasheetError, match="no (specification|worst) row|limits the yh_rise none"):
+        universal_text(tmp_path, spec)
+
+
+def test_select_code_follows_the_cell_table():
+    cell = cells.cell("idulc_universal_1")
+    swapped = dataclasses.replace(cell, three_state={"YH": "!(S1 & S0)"}, function={"YH": "AL", "YL": "(AH & !S0 & S1)"})
+    assert [(levels, mode) for levels, mode, _ in datasheet.select_rows(swapped)] == [
+        ({"S1": 0, "S0": 0}, "block"), ({"S1": 0, "S0": 1}, "block"), ({"S1": 1, "S0": 0}, "down"),
+        ({"S1": 1, "S0": 1}, "up")]
+    for function in ("(AH ^ AL) & S0 & !S1", "AL & S0 & !S1"):
+        with pytest.raises(DatasheetError, match="follows no single input of the other domain"):
+            datasheet.select_rows(dataclasses.replace(cell, function={"YH": "AL", "YL": function}))
+    with pytest.raises(DatasheetError, match="converts"):
+        datasheet.select_rows(dataclasses.replace(cell, function={"YH": "AL", "YL": "AH & S1 & !S0"}))

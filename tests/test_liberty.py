@@ -1,9 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_liberty.py  Liberty writer, reader and function expressions
 # ----------------------------------------------------------------------------
+# universal_typ.json is a characterisation of idulc_universal_1 on one slew
+# and two loads. Its release transition tables are computed from the pull's
+# RC decay, six times its time from a tenth to a fifth of the swing, because
+# the run came before the characteriser measured them.
 
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,9 +18,11 @@ from idulc import cells, liberty
 from idulc.invariants import TABLE
 from idulc.liberty import LibertyError
 
-CASES   = Path(__file__).parent / "cases" / "liberty"
-CHAR    = CASES / "levelup_typ.json"
-TYPICAL = "typ_1p20V_3p30V_25C"
+CASES      = Path(__file__).parent / "cases" / "liberty"
+CHAR       = CASES / "levelup_typ.json"
+UNIVERSAL  = CASES / "universal_typ.json"
+TYPICAL    = "typ_1p20V_3p30V_25C"
+COMPLAINTS = re.compile(r"^\s*\[?(warning|error)\b.*", re.I | re.M)
 
 
 @pytest.fixture(scope="module")
@@ -27,16 +35,28 @@ def cell(text):
     return liberty.parse(text).all("cell")[0]
 
 
+@pytest.fixture(scope="module")
+def universal():
+    return liberty.parse(liberty.library(TYPICAL, [UNIVERSAL])).all("cell")[0]
+
+
 def pin(cell, name):
     return next(group for group in cell.all("pin") if group.name == name)
 
 
-def variant(tmp_path, change):
+def variant(tmp_path, change, case=CHAR):
     """A copy of the JSON case with CHANGE applied to its dict."""
-    document = json.loads(CHAR.read_text())
+    document = json.loads(case.read_text())
     change(document)
     path = tmp_path / "case.json"
     path.write_text(json.dumps(document))
+    return path
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
     return path
 
 
@@ -143,6 +163,107 @@ def test_templates(text):
     energy = library.all("power_lut_template")[0]
     assert (delay.get("variable_1"), delay.get("variable_2")) == ("input_net_transition", "total_output_net_capacitance")
     assert (energy.get("variable_1"), energy.get("variable_2")) == ("input_transition_time", "total_output_net_capacitance")
+
+
+# ----------------------------------------------------------------------------
+# Three-state cell
+# ----------------------------------------------------------------------------
+
+def test_three_state_pin(universal):
+    document = json.loads(UNIVERSAL.read_text())["pins"]["YH"]
+    yh = pin(universal, "YH")
+    assert (yh.get("direction"), yh.get("function"), yh.get("three_state")) == ("output", "AL", "!(S1 & !S0)")
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert float(yh.get(key)) == document[f"{key}_pF"]
+    assert pin(universal, "YL").get("three_state") is None and pin(universal, "YL").get("capacitance") is None
+
+
+def test_timing_types_senses_and_conditions(universal):
+    found = [(group.get("related_pin"), group.get("timing_type"), group.get("timing_sense"), group.get("when"))
+             for group in pin(universal, "YH").all("timing")]
+    assert found == [
+        ("AL", "combinational",       "positive_unate", "!S0 & S1"),
+        ("S0", "three_state_enable",  "negative_unate", "S1"),
+        ("S0", "three_state_disable", "positive_unate", "S1"),
+        ("S1", "three_state_enable",  "positive_unate", "!S0"),
+        ("S1", "three_state_disable", "negative_unate", "!S0"),
+    ]
+    found = [(group.get("related_pin"), group.get("when")) for group in pin(universal, "YL").all("timing")]
+    assert found == [("AH", "S0 & !S1"), ("S0", "AH & !S1"), ("S1", "AH & S0")]
+
+
+def test_release_tables_keep_their_orientation(universal):
+    document = json.loads(UNIVERSAL.read_text())["arcs"][4]
+    timing = pin(universal, "YH").all("timing")[4]
+    assert (timing.get("related_pin"), timing.get("timing_type")) == ("S1", "three_state_disable")
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert liberty.entry(timing.all(kind)[0], 0.15, 1.0) == document[f"{kind}_ns"]["values_ns"][0][1]
+
+
+def test_internal_power_only_on_data_arcs_with_their_condition(universal):
+    groups = pin(universal, "YH").all("internal_power")
+    assert [(group.get("related_pin"), group.get("when"), group.get("related_pg_pin")) for group in groups] == [
+        ("AL", "!S0 & S1", "VDDL"), ("AL", "!S0 & S1", "VDDH")]
+    assert {group.get("when") for group in pin(universal, "YL").all("internal_power")} == {"S0 & !S1", "AH & !S1", "AH & S0"}
+
+
+def test_two_way_level_shifter(universal):
+    assert universal.get("is_level_shifter") == "true" and universal.get("level_shifter_type") == "HL_LH"
+    assert universal.get("input_voltage_range") == ["1.08", "3.6"]
+    assert universal.get("output_voltage_range") == ["1.08", "3.6"]
+    levels = {name: pin(universal, name).get("input_signal_level") for name in ("AL", "AH", "S0", "S1")}
+    assert levels == {"AL": "VDDL", "AH": "VDDH", "S0": "VDDL", "S1": "VDDL"}
+
+
+def test_data_pins_of_a_two_way_level_shifter(universal):
+    data = [group.name for group in universal.all("pin") if group.get("level_shifter_data_pin") == "true"]
+    assert data == ["AL", "AH"]
+
+
+def test_data_arc_without_a_condition(cell):
+    timing = pin(cell, "Y").all("timing")[0]
+    assert timing.get("when") is None and timing.get("timing_type") == "combinational"
+    assert all(group.get("when") is None for group in pin(cell, "Y").all("internal_power"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda document: document["arcs"][1].update(timing_type="three_state"),
+     r"arc 1: the timing type 'three_state' is none of combinational, three_state_enable, three_state_disable"),
+    (lambda document: document["arcs"][3].update(when="!S0 &"),
+     r"arc 3: the condition is garbled"),
+    (lambda document: document["arcs"][4].pop("fall_transition_ns"),
+     r"arc 4 has no fall_transition_ns"),
+    (lambda document: document["arcs"][2].pop("rise_transition_ns"),
+     r"arc 2 has no rise_transition_ns"),
+    (lambda document: document["pins"]["YH"].pop("fall_capacitance_pF"),
+     r"pin YH has no fall_capacitance_pF"),
+    (lambda document: document["arcs"][0].pop("rise_energy_pJ"),
+     r"arc 0 has no rise_energy_pJ"),
+])
+def test_bad_three_state_characterisation_fails(tmp_path, change, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.library(TYPICAL, [variant(tmp_path, change, UNIVERSAL)])
+
+
+def test_opensta_reads_the_three_state_library_without_warning(tmp_path):
+    lib = tmp_path / f"idulc_{TYPICAL}.lib"
+    lib.write_text(liberty.library(TYPICAL, [CHAR, UNIVERSAL]))
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty "{lib}"\n'
+                      'puts "CELLS [llength [get_lib_cells */*]]"\n'
+                      f"report_lib_cell idulc_{TYPICAL}/idulc_universal_1\n"
+                      "exit\n")
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0, said
+    assert not COMPLAINTS.findall(said), "\n".join(match.group(0) for match in COMPLAINTS.finditer(said))
+    assert re.search(r"^CELLS 2$", said, re.M), said
+
+    # OpenSTA's own reading of YH and its enable and release arcs
+    assert re.search(r"^\s*YH tristate enable=S1\*!S0 function=AL\b", said, re.M), said
+    arcs = re.findall(r"^\s*tristate (enable|disable)$", said, re.M)
+    assert sorted(arcs) == ["disable", "disable", "enable", "enable"], said
 
 
 # ----------------------------------------------------------------------------

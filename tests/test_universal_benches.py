@@ -20,6 +20,8 @@ import pytest
 from idulc import bench, cells, spice
 from idulc.spice import SpiceError
 
+import deck_lines
+
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases" / "bench"
 SCHEMATIC = ROOT / "cells" / "idulc_universal_1" / "schematic.py"
@@ -125,26 +127,14 @@ def deck_list(text, name):
     return found[0].split()
 
 
-def netlist(text):
-    """The element lines ahead of the control section, each as a list of words."""
-    lines = text.split(".control")[0].split("\n")[1:]
-    return [line.split() for line in lines if line.strip() and line[0] not in "*.+"]
-
-
 def instances(text):
     """{case: {port: net}} of every instance of the cell, by the schematic's port order."""
-    ports = schematic_ports()
-    found = {}
-    for words in netlist(text):
-        if words[0][0].upper() == "X":
-            assert words[-1] == CELL and len(words) == len(ports) + 2, " ".join(words)
-            found[words[0][1:].lower()] = dict(zip(ports, words[1:-1]))
-    return found
+    return deck_lines.instances(text, CELL, schematic_ports())
 
 
 def elements(text):
     """{name in lower case: words after the name} of every source and resistor."""
-    return {words[0].lower(): words[1:] for words in netlist(text) if words[0][0].upper() in "VRE"}
+    return deck_lines.elements(text, "VRE")
 
 
 def check_case(text, name, vddl, vddh, code, al, ah, pull):

@@ -100,3 +100,210 @@ def test_icarus_reads_the_model(tmp_path, text):
     source.write_text(text)
     done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(source)], capture_output=True, text=True)
     assert done.returncode == 0 and not done.stdout.strip() and not done.stderr.strip(), done.stdout + done.stderr
+
+
+def test_committed_models_are_what_the_writer_gives():
+    root = Path(__file__).resolve().parent.parent
+    lib = root / "lib" / TYPICAL.name
+    for committed in sorted((root / "verilog").glob("*.v")):
+        text = verilog.model(committed.stem, lib).replace(str(lib), f"build/lib/{lib.name}")
+        assert text == committed.read_text(), committed.name
+
+
+# ----------------------------------------------------------------------------
+# Three-state output and state-dependent arcs
+# ----------------------------------------------------------------------------
+
+UNIVERSAL     = "idulc_universal_1"
+THREE_STATE   = Path(__file__).parent / "cases" / "verilog" / "idulc_typ_1p20V_3p30V_25C.lib"
+PATH          = re.compile(r"^    (?:if \((.+?)\) )?\((\w+) [+-]?=> (\w+)\) = \(([^)]*)\);$", re.M)
+
+
+@pytest.fixture(scope="module")
+def universal():
+    return verilog.model(UNIVERSAL, THREE_STATE)
+
+
+def conditional(text):
+    """{(condition, input, output): delays} of the model's specify block, with '' for no condition."""
+    block = re.search(r"specify\n(.*?)  endspecify", text, re.S)[1]
+    found = {(path[0], path[1], path[2]): tuple(float(value) for value in path[3].split(", "))
+             for path in PATH.findall(block)}
+    assert len(found) == len(block.strip().split("\n"))
+    return found
+
+
+def arc(pin, related, kind):
+    """The one timing group of PIN of the universal case from RELATED of type KIND."""
+    cell = liberty.read(THREE_STATE).all("cell")[0]
+    group = next(one for one in cell.all("pin") if one.name == pin)
+    found = [timing for timing in group.all("timing")
+             if timing.get("related_pin") == related and timing.get("timing_type") == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+def middle(timing, table):
+    return liberty.entry(timing.all(table)[0], 0.15, 0.045)
+
+
+def without(text, start, line=None):
+    """TEXT without the timing group that holds START, or without the first group after START that opens with LINE."""
+    at = text.index(start)
+    if line is not None:
+        begin = text.index(line, at)
+        begin = text.rindex("\n", 0, begin) + 1
+    else:
+        begin = text.rindex("\n", 0, text.rindex("timing () {", 0, at)) + 1
+    depth, end = 0, text.index("{", begin)
+    while True:
+        end += 1
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth < 0:
+            break
+    return text[:begin] + text[text.index("\n", end) + 1:]
+
+
+def written(tmp_path, text):
+    path = tmp_path / THREE_STATE.name
+    path.write_text(text)
+    return path
+
+
+def test_three_state_function_and_header(universal):
+    assert "  assign YH = ~(S1 & ~S0) ? 1'bz : AL;\n  assign YL = ((AH & S0) & ~S1);\n" in universal
+    assert re.search(r"module idulc_universal_1 \(AL, AH, S0, S1, YH, YL\);\n"
+                     r"  input  AL;\n  input  AH;\n  input  S0;\n  input  S1;\n  output YH;\n  output YL;\n", universal)
+    assert "// A three-state path gives 01, 10, 0z, z1, 1z and z0, where 01 and 10 are z1 and z0.\n" in universal
+    assert "build/extracted/idulc_universal_1.spice" in universal
+
+
+def test_conditional_paths_are_the_liberty_entries(universal):
+    paths = conditional(universal)
+    assert sorted(paths) == sorted([("~S0 & S1", "AL", "YH"), ("S1", "S0", "YH"), ("~S0", "S1", "YH"),
+                                    ("S0 & ~S1", "AH", "YL"), ("AH & ~S1", "S0", "YL"), ("AH & S0", "S1", "YL")])
+    for condition, related, output in paths:
+        if output == "YL" or related == "AL":
+            timing = arc(output, related, "combinational")
+            assert paths[(condition, related, output)] == (middle(timing, "cell_rise"), middle(timing, "cell_fall"))
+
+    # The case's tables hold other values off the index, so a swapped axis shows.
+    assert paths[("~S0 & S1", "AL", "YH")] == (0.412, 0.468)
+    assert paths[("AH & S0", "S1", "YL")] == (0.107, 0.139)
+
+    # A conditional path has no polarity, which Yosys would refuse.
+    assert "(S1 -=> YL)" not in universal and "(AL +=> YH)" not in universal
+
+
+@pytest.mark.parametrize("related, condition", [("S1", "~S0"), ("S0", "S1")])
+def test_select_paths_take_six_delays_from_enable_and_disable(universal, related, condition):
+    enable, disable = (arc("YH", related, kind) for kind in ("three_state_enable", "three_state_disable"))
+    on_rise, on_fall = middle(enable, "cell_rise"), middle(enable, "cell_fall")
+    off_rise, off_fall = middle(disable, "cell_rise"), middle(disable, "cell_fall")
+    assert conditional(universal)[(condition, related, "YH")] == (on_rise, on_fall, off_rise, on_rise, off_fall, on_fall)
+    assert conditional(universal)[("~S0", "S1", "YH")] == (0.633, 0.587, 0.241, 0.633, 0.295, 0.587)
+
+
+@pytest.mark.parametrize("cut, message", [
+    (('timing_type : three_state_disable ;\n        when : "!S0"', None),        "0 three_state_disable arcs from S1 to YH"),
+    (('timing_type : three_state_enable ;\n        when : "S1"', None),         "0 three_state_enable arcs from S0 to YH"),
+    (('timing_type : three_state_disable ;\n        when : "S1"', "cell_fall"), "three_state_disable S0 to YH has no cell_fall"),
+    (('timing_type : three_state_enable ;\n        when : "!S0"', "cell_rise"), "three_state_enable S1 to YH has no cell_rise"),
+    (('when : "AH & S0"', None),                                                 "0 arcs from S1 to YL"),
+])
+def test_missing_enable_or_disable_table_fails(tmp_path, capsys, cut, message):
+    lib = written(tmp_path, without(THREE_STATE.read_text(), *cut))
+    out = tmp_path / "idulc_universal_1.v"
+    assert verilog.main([UNIVERSAL, str(lib), str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("when, replaced, message", [
+    ('when : "!S0 & S1"', 'when : "!S0 & & S1"', "the when of the arc AL to YH can't be read"),
+    ('when : "!S0 & S1"', 'when : "(!S0 & S1"',  "the when of the arc AL to YH can't be read"),
+    ('when : "!S0 & S1"', 'when : ""',           "the when of the arc AL to YH can't be read"),
+    ('when : "S0 & !S1"', 'when : "S0 & !S2"',   r"names \['S2'\], which are no other inputs"),
+    ('when : "S0 & !S1"', 'when : "AH & !S1"',   r"names \['AH'\], which are no other inputs"),
+    ('when : "S1" ;\n', 'when : "S1 & AL" ;\n',  "have different whens"),
+])
+def test_garbled_when_fails(tmp_path, when, replaced, message):
+    text = THREE_STATE.read_text()
+    assert when in text
+    with pytest.raises(VerilogError, match=message):
+        verilog.model(UNIVERSAL, written(tmp_path, text.replace(when, replaced, 1)))
+
+
+def test_two_arcs_with_one_when_fail(tmp_path):
+    text = THREE_STATE.read_text().replace('when : "AH & !S1"', 'when : "!S1 & AH"')
+    start = text.index('related_pin : "S0" ;\n        timing_sense : positive_unate ;\n        timing_type : combinational')
+    begin = text.rindex("timing () {", 0, start)
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    doubled = text[:end] + text[begin - 6:end] + text[end:]
+    with pytest.raises(VerilogError, match="two arcs from S0 to YL have the same when"):
+        verilog.model(UNIVERSAL, written(tmp_path, doubled))
+
+
+@pytest.mark.parametrize("three_state", ['', 'three_state : "!(S1 & S0)" ;', 'three_state : "!(S1 & !S2)" ;'])
+def test_three_state_unlike_the_cell_table_fails(tmp_path, three_state):
+    text = THREE_STATE.read_text().replace('three_state : "!(S1 & !S0)" ;', three_state)
+    with pytest.raises(VerilogError, match="three_state of idulc_universal_1/YH"):
+        verilog.model(UNIVERSAL, written(tmp_path, text))
+
+
+def test_icarus_runs_the_three_state_model_with_its_delays(tmp_path, universal):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+
+    def entry(pin, related, kind, table):
+        return middle(arc(pin, related, kind), table)
+
+    # Each step: time in ns, input and level, then the output, its new level
+    # and the Liberty table whose entry the change must take.
+    steps = [
+        (10,  "S1", 1, "YH", "1", entry("YH", "S1", "three_state_enable", "cell_rise")),
+        (20,  "AL", 0, "YH", "0", entry("YH", "AL", "combinational", "cell_fall")),
+        (30,  "S1", 0, "YH", "z", entry("YH", "S1", "three_state_disable", "cell_rise")),
+        (40,  "S1", 1, "YH", "0", entry("YH", "S1", "three_state_enable", "cell_fall")),
+        (50,  "S0", 1, "YH", "z", entry("YH", "S0", "three_state_disable", "cell_rise")),
+        (60,  "S0", 0, "YH", "0", entry("YH", "S0", "three_state_enable", "cell_fall")),
+        (70,  "AL", 1, "YH", "1", entry("YH", "AL", "combinational", "cell_rise")),
+        (80,  "S1", 0, "YH", "z", entry("YH", "S1", "three_state_disable", "cell_fall")),
+        (90,  "S1", 1, "YH", "1", entry("YH", "S1", "three_state_enable", "cell_rise")),
+        (100, "S0", 1, "YH", "z", entry("YH", "S0", "three_state_disable", "cell_fall")),
+        (110, "S0", 0, "YH", "1", entry("YH", "S0", "three_state_enable", "cell_rise")),
+        (120, "S1", 0, "YH", "z", entry("YH", "S1", "three_state_disable", "cell_fall")),
+        (130, "S0", 1, "YL", "1", entry("YL", "S0", "combinational", "cell_rise")),
+        (140, "S1", 1, "YL", "0", entry("YL", "S1", "combinational", "cell_fall")),
+        (150, "S1", 0, "YL", "1", entry("YL", "S1", "combinational", "cell_rise")),
+        (160, "AH", 0, "YL", "0", entry("YL", "AH", "combinational", "cell_fall")),
+        (170, "AH", 1, "YL", "1", entry("YL", "AH", "combinational", "cell_rise")),
+        (180, "S0", 0, "YL", "0", entry("YL", "S0", "combinational", "cell_fall")),
+    ]
+    lines = ["`timescale 1ns/1ps", "module bench;", "  reg AL = 1, AH = 1, S0 = 0, S1 = 0;", "  wire YH, YL;",
+             "  idulc_universal_1 converter (AL, AH, S0, S1, YH, YL);",
+             '  always @(YH) $display("YH %b %.3f", YH, $realtime);',
+             '  always @(YL) $display("YL %b %.3f", YL, $realtime);', "  initial begin"]
+    lines += [f"    #{step[0] - (steps[index - 1][0] if index else 0)} {step[1]} = {step[2]};"
+              for index, step in enumerate(steps)]
+    lines += ["    #10 $finish;", "  end", "endmodule", ""]
+    (tmp_path / "cell.v").write_text(universal)
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                            str(tmp_path / "cell.v"), str(tmp_path / "bench.v")], capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stdout + built.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    events = re.findall(r"^(YH|YL) ([01xz]) ([\d.]+)$", run.stdout, re.M)
+    changes = [(name, level, float(time)) for name, level, time in events if float(time) >= 10]
+    expected = [(output, level, round(time + delay, 3)) for time, _, _, output, level, delay in steps]
+    assert changes == expected, run.stdout
+
+
+def test_yosys_reads_the_three_state_model(tmp_path, universal):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    source = tmp_path / "idulc_universal_1.v"
+    source.write_text(universal)
+    done = subprocess.run(["yosys", "-p", f'read_verilog "{source}"'], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0 and "ERROR" not in done.stdout + done.stderr, done.stdout + done.stderr
+    assert "Successfully finished Verilog frontend." in done.stdout

@@ -11,7 +11,7 @@ module idulc_leveldown_1 (A, Y);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.121538, 0.146153);
+    (A => Y) = (0.121538, 0.146153);
   endspecify
 endmodule
 `endcelldefine

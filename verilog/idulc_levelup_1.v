@@ -11,7 +11,7 @@ module idulc_levelup_1 (A, Y);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.348411, 0.457941);
+    (A => Y) = (0.348411, 0.457941);
   endspecify
 endmodule
 `endcelldefine

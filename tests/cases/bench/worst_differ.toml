@@ -1,4 +1,4 @@
-# Two worst rows of the level-up benches at different temperatures
+# Two worst rows of the level-up benches at different temperatures, which join
 [[spec]]
 name    = "levelup_1_rise_worst"
 figure  = "levelup_1_transient.rise_ps"
@@ -14,8 +14,8 @@ corners = ["slow_1p08V_3p00V_125C"]
 at      = {vddh = [3.0, 3.6], temp = [-40, 150]}
 
 [[spec]]
-name    = "universal_1_yh_rise_worst"
-figure  = "universal_1_transient.yh_rise_ps"
+name    = "leveldown_1_rise_worst"
+figure  = "leveldown_1_transient.rise_ps"
 max     = 1800
 corners = ["typ_1p20V_3p30V_25C"]
 at      = {vddh = [3.3], temp = [0]}

@@ -14,8 +14,8 @@ corners = ["slow_1p08V_3p00V_125C"]
 at      = {vddh = [3.0, 3.6], vdd = [1.0]}
 
 [[spec]]
-name    = "universal_1_yh_rise_worst"
-figure  = "universal_1_transient.yh_rise_ps"
+name    = "leveldown_1_rise_worst"
+figure  = "leveldown_1_transient.rise_ps"
 max     = 1800
 corners = ["typ_1p20V_3p30V_25C"]
 at      = {vddh = [3.3], temp = [0]}

@@ -10,7 +10,7 @@ The library holds the ten cells listed below. The first three are the central ce
 |---|---|---|
 | idulc_levelup_1 | cross-coupled level-up, drive 1, A (VDDL) to Y (VDDH) | layout, LEF, CDL, Liberty, Verilog, datasheet |
 | idulc_leveldown_1 | differential-input level-down, drive 1, A (VDDH) to Y (VDDL) | layout, LEF, CDL, Liberty, Verilog, datasheet |
-| idulc_universal_1 | universal converter: up, down and block modes, YH three-state | no |
+| idulc_universal_1 | universal converter: up, down and block modes, YH three-state | layout, LEF, CDL, Liberty, Verilog, datasheet |
 | idulc_universal_dox_1 | universal converter after the dual-oxide sweep | no |
 | idulc_levelup_fbb_1 | level-up with its input NMOS in an isolated p-well on VBB | no |
 | idulc_levelup_4 | cross-coupled level-up, drive 4 | no |
