@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
 # Makefile  Builds, tests and signs off the idulc library
 # ----------------------------------------------------------------------------
-# make        builds every view of every cell built so far, runs the benches
-#             and refreshes the committed views (lef/, cdl/, lib/, verilog/,
-#             doc/datasheets/) from build/
-# make test   runs the tests, builds into build/, checks pin access and
-#             oxides, runs the benches, places and routes the central block,
-#             and runs signoff on what it has built
 
 CELLS    := idulc_levelup_1 idulc_leveldown_1 idulc_universal_1
 # Cells with Liberty and Verilog so far. The others stand in signoff/pending.
@@ -30,6 +24,7 @@ CDL       := $(CELLS:%=build/cdl/%.cdl)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/idulc_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTER := $(foreach corner,$(CORNERS),$(TIMED:%=build/char/$(corner)/%.json))
+RECORDS   := lib/characterisation
 LIB       := $(CORNERS:%=build/lib/idulc_%.lib)
 VERILOG   := $(TIMED:%=build/verilog/%.v)
 SOURCES   := idulc/invariants.py idulc/rules.py idulc/layers.py
@@ -60,22 +55,30 @@ stage = start=$$(date +%s); $(2); status=$$?; \
         echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .SECONDEXPANSION:
-.PHONY: all views build drawn test pytest built pinaccess oxide benches datasheets \
-        block signoff pending setup clean
+.PHONY: all views build drawn test pytest built pinaccess oxide spec datasheets datasheets-check \
+        times kit block signoff pending setup clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
+# signoff's spec check runs every bench of the specification once, and the
+# datasheets read their figures from that run.
 
-all: build views
+SIGNOFF_RUN := build/signoff/central
+KIT_REPORT  := studies/kit_cells/figures.csv
 
-views: build benches
-	mkdir -p lef cdl lib verilog
+all: build views spec datasheets
+
+views: build
+	mkdir -p lef cdl lib verilog $(CORNERS:%=$(RECORDS)/%)
 	cp $(filter %.lef,$(LEF)) lef/
 	cp $(CDL) cdl/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
-	$(MAKE) --no-print-directory datasheets
+	for corner in $(CORNERS); do cp build/char/$$corner/*.json $(RECORDS)/$$corner/; done
+
+spec: build
+	signoff run signoff/central.toml --only spec
 
 build: $(GDS) $(CDL) $(LEF) $(EXTRACTED) $(LIB) $(VERILOG)
 
@@ -98,9 +101,10 @@ build/lef/idulc_site.lef: idulc/lef.py $(SOURCES) $(KIT_FILES) | $(STAMPS)
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/central.toml $*
 
-# Characterisation, one corner and cell a target: build/char/CORNER/CELL.json
+# Characterisation, one corner and cell a target: build/char/CORNER/CELL.json.
+# A committed record whose inputs equal this build's is used again.
 build/char/%.json: build/extracted/$$(notdir $$*).spice idulc/characterise.py $(TABLES) | $(STAMPS)
-	$(TOOLS) -m idulc.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) $< $@
+	$(TOOLS) -m idulc.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) $< $@ --reuse $(RECORDS)/$*.json
 
 build/lib/idulc_%.lib: $$(foreach cell,$$(TIMED),build/char/$$*/$$(cell).json) idulc/liberty.py $(TABLES) \
                        $(SOURCES) $(KIT_FILES) | $(STAMPS)
@@ -131,14 +135,24 @@ $(BLOCK)/$(BLOCK_TOP).gds: $(BLOCK)/$(BLOCK_TOP).def blocks/central/merge_gds.py
 	$(TOOLS) blocks/central/merge_gds.py $< $@ --lef $(BLOCK_LEF) --gds $(BLOCK_GDS)
 
 # ----------------------------------------------------------------------------
-# Benches and datasheets
+# Datasheets and the kit's figures
 # ----------------------------------------------------------------------------
-
-benches: $(EXTRACTED) | $(STAMPS)
-	$(TOOLS) -m idulc.bench --all build/bench
+# The kit's cells on the project's decks depend on the kit and the decks
+# alone, so `make kit` runs them outside CI into a committed report.
 
 datasheets: | $(STAMPS)
-	$(TOOLS) -m idulc.datasheet build/bench $(LIB) doc/datasheets
+	$(TOOLS) -m idulc.datasheet $(SIGNOFF_RUN) $(KIT_REPORT) doc/datasheets $(LIB)
+
+datasheets-check: | $(STAMPS)
+	$(TOOLS) -m idulc.datasheet $(SIGNOFF_RUN) $(KIT_REPORT) build/datasheets $(LIB)
+	$(TOOLS) -m idulc.datasheet --compare doc/datasheets build/datasheets
+
+kit: | $(STAMPS)
+	$(TOOLS) -m idulc.bench --kit build/kit --report $(KIT_REPORT)
+
+# The characterisation runs exist only where a record was made anew.
+times: | $(STAMPS)
+	$(TOOLS) -m idulc.results --times $(SIGNOFF_RUN)/spec $(wildcard build/char/work)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -149,15 +163,16 @@ test:
 	@$(call stage,build,$(MAKE) --no-print-directory -j$(JOBS) build)
 	@$(call stage,pinaccess,$(MAKE) --no-print-directory pinaccess)
 	@$(call stage,oxide,$(MAKE) --no-print-directory oxide)
-	@$(call stage,benches,$(MAKE) --no-print-directory benches)
-	@$(call stage,built,$(MAKE) --no-print-directory built)
 	@$(call stage,block central,$(MAKE) --no-print-directory block)
 	@$(call stage,signoff central,$(MAKE) --no-print-directory signoff)
+	@$(call stage,built,$(MAKE) --no-print-directory built)
+	@$(call stage,datasheets,$(MAKE) --no-print-directory datasheets-check)
+	@$(MAKE) --no-print-directory times
 
 pytest: | $(STAMPS)
 	$(TOOLS) -m pytest -q tests --ignore=tests/built
 
-# Tests that read what the build and the benches wrote.
+# Tests that read what the build and signoff's run wrote.
 built: | $(STAMPS)
 	$(TOOLS) -m pytest -q tests/built
 

@@ -69,6 +69,9 @@ while working
   end
 end
 echo input_v = $&lowest
+
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

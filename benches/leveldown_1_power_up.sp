@@ -220,6 +220,9 @@ else
     echo static_na = $&highest
   end
 end
+
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

@@ -85,6 +85,9 @@ while working
   end
 end
 echo vddl_v = $&lowest
+
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

@@ -303,6 +303,9 @@ else
   echo mode_change: yh_glitch_pct from $glitch_yh_case at the change of $&glitch_yh_ns ns
   echo mode_change: yl_glitch_pct from $glitch_yl_case at the change of $&glitch_yl_ns ns
 end
+
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

@@ -341,6 +341,9 @@ else
   end
   echo up_yl_pct = $&highest
 end
+
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

@@ -161,12 +161,15 @@ echo down_power_uw = $&down_power_uw
 * 5 MHz, swing at 1 pF
 * ----------------------------------------------------------------------------
 * Steps of up to 1 ns give the levels of a run with 10 ps steps within
-* 0.0001 % of the supply.
+* 0.0001 % of the supply. The transient integrates by Gear's method, because
+* the trapezoidal rule at these steps leaves a level a few uV off, which put
+* the low level of YH below 0 V.
 alterparam width=99.75n
 alterparam period=200n
 alterparam yh_load=1p
 alterparam yl_load=1p
 reset
+option method=gear
 tran 1n 202n
 
 meas tran yh_high  find v(yh_up)   at=101n
@@ -184,6 +187,8 @@ echo yh_low_pct = $&yh_low_pct
 echo yl_high_pct = $&yl_high_pct
 echo yl_low_pct = $&yl_low_pct
 
+* Run time, which CI prints for every run
+rusage everything
 .endc
 
 .end

@@ -10,14 +10,16 @@ idulc Review Table
 1 Scope
 -------
 
-The plan of the library, the architecture, has had three reviews. The
+The plan of the library, the architecture, has had four reviews. The
 first is the design review of the plan, held before any design work, with
 eleven serious findings (R1 to R11) and two minor findings (M1 and M2). The
 second review of the plan found five further cases, which held for the plan.
 The third review of the plan, held after idulc_levelup_1 was drawn, added
-twelve serious findings (R12 to R23) and two minor findings (M3 and M4). The
-tables below give each finding and each case in the project's words, with
-its severity, its fix, and the test or sign-off row that covers it.
+twelve serious findings (R12 to R23) and two minor findings (M3 and M4).
+The fourth, held after the three central cells were drawn, added R24 to R32
+and M5. The tables below give each finding and each case in the project's
+words, with its severity, its fix, and the test or sign-off row that covers
+it.
 
 The figures that the design review of the plan marks as measured were
 measured by the plan's reviewers with the kit's models, not by this project.
@@ -25,7 +27,7 @@ Nothing of the second review was simulated. The figures of the third review
 were measured by its reviewers on the first drawn idulc_levelup_1.
 
 A cell, check or bench that does not exist yet is named with the issue that
-will add it. Section 5 lists those issues in the plan's order. The row
+will add it. Section 6 lists those issues in the plan's order. The row
 names are those of the specification, and every row named below is written
 and stands on the pending list until its bench exists.
 
@@ -621,7 +623,101 @@ The findings of the third review of the plan are given below.
        idulc_leveldown_1 loads its driver with 21.8 fF typical, 20.8 fF
        slow and 23.0 fF fast.
 
-5 Issues That Add the Missing Tests
+5 Fourth Review of the Plan
+---------------------------
+
+The fourth review of the plan was held after the three central cells and
+the central block had landed, with idulc_universal_1 drawn but not yet
+characterised. It ran the extracted idulc_universal_1 on a bench written
+apart from the project's, ran CI on a clean clone at eight and at two
+cores, gave the own checks a second set of bad inputs that stay with the
+review, and read the changed plan. Its findings are given below.
+
+.. list-table:: Findings of the fourth review of the plan
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Entering up mode with AL high and YH pulled to VDDH through
+       100 kOhm, YH of idulc_universal_1 dipped to 13.5 % below VDDH for
+       0.2 ns, because the three-state driver was enabled while the up
+       converter's output still held the released state.
+     - serious
+     - The driver is switched break-before-make, best by an interlock.
+     - The bench ``universal_1_mode_change`` with the rows
+       ``universal_1_yh_mode_glitch`` and ``universal_1_yl_mode_glitch``
+       at every corner and the worst supply points. The drawn cell misses
+       the YH rows, which stand on the pending list until the universal
+       repair issue.
+   * - R25
+     - Leaving up mode with AL high, the hold pulls the converter's input
+       low at once, so a fix that only delays the enable moves the dip to
+       the exit.
+     - serious
+     - Break-before-make on both edges, and the bench covers every change
+       into and out of each mode.
+     - As R24. The worst case of the drawn cell is the change from up mode
+       to block mode at VDDH 3.60 V and -40 C.
+   * - R26
+     - idulc_universal_1 missed its up-mode power at every corner and its
+       YH delay at typical and fast.
+     - serious
+     - The circuit is reworked, and the rows stay.
+     - The bench ``universal_1_transient`` with the rows
+       ``universal_1_up_power_*`` and ``universal_1_yh_*``, which stand on
+       the pending list until the universal repair issue.
+   * - R27
+     - CI took 1517 s on two cores with three cells, because the benches
+       stage ran again what signoff ran.
+     - serious
+     - Each simulation runs once, the kit's cells run outside CI with a
+       one-point re-check, and decks are sized to their rows.
+     - The CI budget issue. CI prints the time of each stage and the
+       seconds of every ngspice run.
+   * - R28
+     - Every worst-supply row ran four points, and the fourth is the slow
+       corner itself.
+     - minor
+     - Each worst row is split into one at VDDH 3.60 V and one at VDDH
+       3.00 V and -40 C.
+     - The locked rows, which the benches and the bench runner read.
+   * - R29
+     - A datasheet made from signoff's figures could go stale unseen.
+     - minor
+     - The datasheets are generated after signoff from the same run, and
+       CI fails where a committed page differs.
+     - The CI budget issue, and ``tests/test_datasheet.py`` with a stale
+       figure planted in a copy of a page.
+   * - R30
+     - With the slice last, the library configuration had no routed block
+       until the end.
+     - minor
+     - The slice's floor plan is routed right after idulc_universal_dox_1.
+     - The slice floor-plan issue.
+   * - R31
+     - The dual-oxide sweep checked delay alone, so a resized up path could
+       reopen the enable race.
+     - serious
+     - The sweep keeps only points that pass the mode-change rows at the
+       worst supply points.
+     - The dual-oxide issue.
+   * - R32
+     - The own checks accepted most of a second set of bad inputs.
+     - serious
+     - Each kind is refused with its rule and line.
+     - The own-check second-round issue.
+   * - M5
+     - The documents disagreed with the tree and cited each other by path.
+     - minor
+     - One brief Library Description, and citations by title and section.
+     - The documents issue.
+
+6 Issues That Add the Missing Tests
 -----------------------------------
 
 The first issue built the invariant table and its tests

@@ -1223,7 +1223,20 @@ its ``input_signal_level``.
 
 One characterisation of idulc_universal_1 at the typical corner, on the
 whole grid of every arc, took 1154 CPU seconds, of which the two three-state
-runs took 570. That run was made before the select arcs took three slews.
+runs took 570. With three slews on the select arcs it takes 670 to 790 CPU
+seconds a corner, and the three cells together about 2500 CPU seconds at
+the three corners. A characterisation follows from its inputs alone: the
+extracted netlist, the grid, the characteriser and the modules it runs, the
+corners file, the kit's MOS models and the ngspice that runs them. Each
+record carries the sha256 of these inputs, and ``make`` commits the records
+in ``lib/characterisation/``. The characteriser uses a committed record
+again where its digest equals that of this build's inputs, and runs the cell
+anew where any input has changed. signoff's arcs check simulates every
+Liberty file again at its sample points in every run, and its rebuilt
+check holds the Liberty written from the records to the committed one.
+``tests/built/test_records_current.py`` fails when a record that the build
+used is not the committed one, so that CI never characterises a cell whose
+new record was left uncommitted.
 
 The tests in ``tests/test_characterise.py`` check that a failed measure, a
 garbled or truncated ngspice output, a missing figure and a missing netlist
@@ -1260,22 +1273,33 @@ and edge, and that a Liberty without that index or arc fails.
 The specification rows of a cell read the figures of its benches in
 ``benches/``. Each bench is a plain ngspice deck that instantiates the cell
 by name and takes VDDL, VDDH and VBB from the parameters vdd, vddh and vbb.
-signoff runs the decks on the extracted netlists at each corner of each
-row. The bench runner ``idulc/bench.py`` runs the same decks on the same
-netlists, and on the kit's counterpart of each cell from the kit's
-schematic netlist through an adapter subcircuit, at the three corners. The
-transient and lowest-VDDL decks of the up-converting cells also run at the
-three worst points of section 2.3. The
-adapter of sg13g2_LevelUp holds the kit's whole cell. The adapter of
-sg13g2_LevelDown holds the kit's level-down core without its secondary
-protection, because the level-down limits are derived from that core and
-the protection's dantenna model stops ngspice on a falling edge. The runner
-derives that core at run time from the device lines of sg13g2_LevelDown in
-the kit's netlist and writes it only into the deck of each run under
-``build/bench/``. It is never committed and never used as a library cell,
-and any line of the kit's subcircuit that the runner does not understand
-stops the run. The runner writes one result a cell, bench and point into
-``build/bench/``. The benches of idulc_levelup_1 are given below.
+signoff's spec check runs the decks on the extracted netlists at each
+corner of each row, once in a run. The transient and lowest-VDDL decks of
+the up-converting cells also run at the three worst points of section 2.3.
+Every test and datasheet that reads a bench figure of an idulc cell takes
+it from that run, from the log that signoff leaves of each bench and point
+in ``build/signoff/central/spec/``, through ``idulc/results.py``. The
+lowest input level of the level-down is a study figure that no locked row
+reads, so a stretch row of ``signoff/central.toml``, which gates nothing,
+has signoff run its bench as well.
+
+The bench runner ``idulc/bench.py`` runs the same decks on the kit's
+counterpart of each cell, from the kit's schematic netlist through an
+adapter subcircuit, at the same points. Those figures depend only on the
+kit and the decks, so ``make kit`` runs them outside CI and writes them
+into a committed report of the kit's cells, which names its run. CI
+simulates one typical point of each kit cell again and fails where a figure
+differs from the report by more than 1 %. The adapter of sg13g2_LevelUp
+holds the kit's whole cell. The adapter of sg13g2_LevelDown holds the kit's
+level-down core without its secondary protection, because the level-down
+limits are derived from that core and the protection's dantenna model stops
+ngspice on a falling edge. The runner derives that core at run time from
+the device lines of sg13g2_LevelDown in the kit's netlist and writes it only
+into the deck of each run under ``build/kit/``. It is never committed and
+never used as a library cell, and any line of the kit's subcircuit that the
+runner does not understand stops the run. CI prints the seconds of every
+ngspice run of signoff's spec check and of the characterisation.
+The benches of idulc_levelup_1 are given below.
 
 .. list-table:: Benches of idulc_levelup_1
    :header-rows: 1
@@ -1334,8 +1358,8 @@ The benches of idulc_leveldown_1 are given below.
        to 5 % within half a period at 100 MHz, with 45 fF, for two whole
        periods, with both supplies at the corner's values. The sweep lowers
        the level from VDDH in 10 mV steps and stops at the first failure.
-       No specification row reads it, so only the runner runs it, for the
-       datasheet and the paper study.
+       Only the stretch row ``leveldown_1_lowest_input_goal`` reads it, for
+       the datasheet and the paper study.
    * - ``leveldown_1_power_up``
      - The same states with the roles of the supplies exchanged. VDDL ramps
        up with VDDH and A at 0 V, VDDH ramps down from each input state with
@@ -1390,16 +1414,19 @@ The benches of idulc_universal_1 are given below.
        (section 5.4).
 
 The power-sequencing deck of idulc_universal_1 settles as the others do,
-with three differences. Its first transient is 4 ms, because at slow the
-lv nodes still moved 1 mV between 2 and 3 ms. It seeds every watched node
-for the operating point, which then converges in about a dozen iterations,
-and it compares YH, YL and the four latch nodes UP_HIGH, DOWN_HIGH, UP_X
-and DOWN_X with the transient. The ramps of VDDL after VDDH end in the
-static states, so they give the static current as well, and each state is
-reached once. Each select code meets both ramp rates over its two input
-levels, but not every state gets both. The deck uses KLU with xmu 0.3,
-because without the damping the trapezoidal integration rang on lv nodes
-floating near VSS.
+with four differences. It runs each case alone, on one copy of the cell on
+the case's own supplies, with its own transients, doubled as needed, and
+its own seeded operating point. A high input follows its supply through a
+controlled source of gain 1 and a low one sits at gain 0, and the current
+of each source counts to that supply. Run together, the cases cost about
+four times as much, because every copy took the steps of every other's
+ramps. Its first transient is 4 ms, because nodes held by leakage alone
+still moved by up to 0.54 mV between 2 and 3 ms at the fast corner, and its
+steps are at most 200 us. It seeds every watched node for the operating
+point and compares YH, YL and the four latch nodes UP_HIGH, DOWN_HIGH, UP_X
+and DOWN_X with the transient. The deck uses KLU with xmu 0.3, because
+without the damping the trapezoidal integration rang on lv nodes floating
+near VSS and cost 9 to 14 cases a second transient.
 
 Each kind of figure is compared once with a second calculation. The load
 part of the power at typical, taken between two loads, lies within 1 % of
@@ -1415,18 +1442,25 @@ corners (``tests/built/test_power_up_hand.py``). ``tests/test_bench.py``
 runs the power-sequencing decks on behavioural stand-ins whose figures are
 known by hand, with cases just past each limit, the highest case in either
 order, a node that moves just too fast to settle, and operating points just
-within and just past 1 mV of the transient. The runner's figures of
-idulc_levelup_1 equal those of ``signoff sim`` at the same point
-(``tests/built/test_bench_agrees.py``). ``tests/test_bench.py`` runs the
+within and just past 1 mV of the transient. The runner composes a deck as
+signoff does, so that the kit's figures stand on the same footing. Its
+figures of idulc_levelup_1 at one worst point equal those of signoff's own
+run within 1e-5 (``tests/built/test_bench_agrees.py``). ``tests/test_bench.py`` runs the
 decks on ideal stand-in cells with known delays, levels and power, and
 checks that a missing, failed or garbled figure fails.
 
-The datasheet writer ``idulc/datasheet.py`` turns the bench results and the
-Liberty files into one page a cell in ``doc/datasheets/``, with the kit's
-cell and the reference paper beside, the limits of the locked
-specification, and the make target and commit of the run. ``make`` writes
-it. ``tests/test_datasheet.py`` checks the writer on made-up results and
-that a missing point, figure or kit result fails.
+The datasheet writer ``idulc/datasheet.py`` turns the figures of signoff's
+run, the report of the kit's cells and the Liberty files into one page a
+cell in ``doc/datasheets/``, with the kit's cell and the reference paper
+beside and the limits of the locked specification. ``make`` writes the
+pages. CI writes them again from its own run into ``build/datasheets/`` and
+fails where a line differs from the committed page. The pages print each
+figure to fixed digits, so a figure that rounds alike prints alike, and a
+page names the run that made it by its make target and the sources
+committed with it, not by a commit, so that it changes only when a figure
+does. ``tests/test_datasheet.py`` checks the writer on made-up results,
+that a missing point, figure or kit result fails, and that a stale figure
+in a copy of a committed page fails the comparison.
 
 7 Own Checks
 ------------

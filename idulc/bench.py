@@ -1,23 +1,24 @@
 # ----------------------------------------------------------------------------
-# bench.py  Runs the converter benches on our and the kit's cells
+# bench.py  Runs the bench decks on the kit's cells
 # ----------------------------------------------------------------------------
-"""The project's bench runner, for the datasheets and the paper study.
+"""The bench runner: the kit's cells on the decks of the idulc cells.
 
-Each cell in BENCHED runs its decks on its extracted netlist and on the
-kit's counterpart (the kit's schematic netlist, which signoff cannot
-simulate) at the three sign-off corners. The up-converting cells run them
-at the worst points of the architecture, section 1.1, as well. The decks
-are composed as signoff composes a bench, by idulc.spice, so that the
-figures of our cells equal those of `signoff sim`.
+signoff runs every deck on the idulc cells. The runner runs what signoff
+cannot: the kit's counterpart of each idulc cell (the kit's schematic
+netlist) on the decks that the two share, at every point that the deck
+has. Every deck runs at the three sign-off corners, and the decks of the
+up-converting cells at the worst points of the architecture, section 1.1,
+as well. The decks are composed as signoff composes a bench, by
+idulc.spice. run() runs one idulc cell on one bench at one point the same
+way, which tests/built/test_bench_agrees.py holds against signoff's run.
 
-A cell's decks that name its internal nodes, as the power sequencing decks
-do, run on our cell alone and at the three sign-off corners alone. The kit
-has no universal converter, so idulc_universal_1 has no kit counterpart and
-every deck of it is of this kind.
+A deck that names the internal nodes of its idulc cell, as the power
+sequencing decks do, is no deck of the kit's cell. The kit has no universal
+converter, so idulc_universal_1 shares no deck with the kit.
 
 For the kit's cell, the deck's instance lines name an adapter with the ports
-of our cell, so that both cells run the same deck text. The adapter of
-sg13g2_LevelUp holds one whole sg13g2_LevelUp, and the kit's netlist is
+of the idulc cell, so that both cells run the same deck text. The adapter
+of sg13g2_LevelUp holds one whole sg13g2_LevelUp, and the kit's netlist is
 included from $PDK_ROOT and never copied.
 
 The adapter of sg13g2_LevelDown holds the kit's level-down core without its
@@ -25,25 +26,37 @@ secondary protection, because the specification's level-down limits are
 derived from that core and the protection's dantenna model stops ngspice on
 falling edges. The runner derives it at run time from the device lines of
 sg13g2_LevelDown in the kit's netlist. The derived text is written only into
-the deck of each run, in its run folder under OUTDIR (build/bench for `make
-benches`). It is never committed and never used as a library cell.
+the deck of each run, in its run folder under OUTDIR. It is never committed
+and never used as a library cell.
 
-    python -m idulc.bench --all OUTDIR
+The kit's figures depend only on the kit and the decks, so `make kit` makes
+them outside CI and commits them as a short report, studies/kit_cells/
+figures.csv, whose header names the run that made it. recheck() simulates
+one typical point of each kit cell again and fails where a figure differs
+from the report by more than 1 % (by an absolute bound near zero).
+
+    python -m idulc.bench --kit OUTDIR [--report FILE] [--workers N]
 
 Writes OUTDIR/CELL/BENCH/POINT.json, each run in the folder OUTDIR/CELL/
-BENCH/POINT/, in a pool of one worker a processor and one thread a run.
-Exit 1 when any run fails, naming its point, and 2 on an unreadable input.
+BENCH/POINT/, in a pool of one worker a processor (at most N) and one thread
+a run, and the report FILE once every run has passed. Exit 1 when any run
+fails, naming its point, and 2 on an unreadable input.
 """
 
 import argparse
 import itertools
 import json
+import math
 import os
 import re
+import resource
+import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 from idulc import cells, spice
@@ -81,13 +94,13 @@ class BenchError(Exception):
 
 @dataclass(frozen=True)
 class Benched:
-    cell: str               # our cell
+    cell: str               # the idulc cell
     decks: tuple            # its benches shared with the kit, each a deck in benches/
     kit: str | None         # the kit's counterpart on the same decks, None where the kit has none
-    adapter: str | None     # subcircuit on our cell's ports that holds the kit's
+    adapter: str | None     # subcircuit on the idulc cell's ports that holds the kit's
     adapted: str | None     # "whole" holds the kit's cell, "core" its core alone
     worst: tuple            # benches that also run at the worst points
-    alone: tuple            # benches on our cell alone, at the named corners alone
+    alone: tuple            # benches of the idulc cell alone, which name its internal nodes
 
     def __post_init__(self):
         # A cell without a kit counterpart has nothing to share or adapt.
@@ -103,7 +116,7 @@ class Benched:
 
     @property
     def cells(self):
-        """Our cell, and the kit's counterpart where there is one."""
+        """The idulc cell, and the kit's counterpart where there is one."""
         return (self.cell,) if self.kit is None else (self.cell, self.kit)
 
 
@@ -138,16 +151,15 @@ BENCHED = (
     ),
 )
 
-# The level-up's names, which tests/built/test_bench_agrees.py reads.
+# The level-up's names, the defaults of the adapter's functions.
 LEVELUP  = BENCHED[0]
 CELL     = LEVELUP.cell
 KIT_CELL = LEVELUP.kit
-DECKS    = LEVELUP.decks
 
-# Whole adapter: the kit's ports in its own order, and our port on each.
+# Whole adapter: the kit's ports in its own order, and the idulc port on each.
 KIT_PORTS = {"vdd": "VDDL", "iovdd": "VDDH", "vss": "VSS", "i": "A", "o": "Y"}
 
-# Core adapter: the kit's ports, the protection between pad and padres, and our port on each net.
+# Core adapter: the kit's ports, the protection between pad and padres, and the idulc port on each net.
 CORE_PORTS      = ("vdd", "vss", "iovdd", "iovss", "pad", "core")
 PROTECTION      = "sg13g2_SecondaryProtection"
 PROTECTION_NETS = ("iovdd", "iovss", "pad", "padres")
@@ -262,6 +274,15 @@ def points(corners_path=cells.CORNERS_FILE, limits_path=LIMITS_FILE):
     return found
 
 
+def point_named(name, point_list=None):
+    """The point called NAME, among POINT_LIST or the project's points."""
+    point_list = points() if point_list is None else point_list
+    for one in point_list:
+        if one.name == name:
+            return one
+    raise BenchError(f"no point {name}; the points are {', '.join(one.name for one in point_list)}")
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -325,7 +346,7 @@ def kit_ports(path=KIT_NETLIST, kit=KIT_CELL):
 
 
 def whole_adapter(entry, path):
-    """A subcircuit with the ports of our cell that holds one whole kit cell."""
+    """A subcircuit with the ports of the idulc cell that holds one whole kit cell."""
     ports = kit_ports(path, entry.kit)
     if [port.lower() for port in ports] != list(KIT_PORTS):
         raise BenchError(f"{entry.kit} has the ports {' '.join(ports)}, not {' '.join(KIT_PORTS)}")
@@ -351,7 +372,7 @@ def device(line, kit):
 
 
 def core_adapter(entry, path):
-    """A subcircuit with the ports of our cell that holds the kit cell's core.
+    """A subcircuit with the ports of the idulc cell that holds the kit cell's core.
 
     The core is every device line of the kit's cell less its one instance of
     the secondary protection, with the kit's nets renamed by CORE_NETS.
@@ -359,9 +380,9 @@ def core_adapter(entry, path):
     ports, inside = kit_subcircuit(path, entry.kit)
     if [port.lower() for port in ports] != list(CORE_PORTS):
         raise BenchError(f"{entry.kit} has the ports {' '.join(ports)}, not {' '.join(CORE_PORTS)}")
-    ours = cell_ports(entry.cell)
-    if not set(CORE_NETS.values()) <= set(ours):
-        raise BenchError(f"{entry.cell} has the ports {' '.join(ours)}, which lack one of the core adapter's")
+    ports_of_cell = cell_ports(entry.cell)
+    if not set(CORE_NETS.values()) <= set(ports_of_cell):
+        raise BenchError(f"{entry.cell} has the ports {' '.join(ports_of_cell)}, which lack one of the core adapter's")
 
     # Protection and devices
     protections, devices = [], []
@@ -382,11 +403,11 @@ def core_adapter(entry, path):
         raise BenchError(f"{entry.kit} holds no device beside {PROTECTION}")
 
     # Renamed nets
-    # An internal net that spells one of our ports, or a kit port that the
-    # adapter leaves open, would join or cut a net silently, so each fails.
-    taken = {port.lower() for port in ours} | {port.lower() for port in CORE_PORTS}
+    # An internal net that spells one of the idulc ports, or a kit port that
+    # the adapter leaves open, would join or cut a net silently, so each fails.
+    taken = {port.lower() for port in ports_of_cell} | {port.lower() for port in CORE_PORTS}
     lines = [f"* {entry.kit} without {PROTECTION}, on the ports of {entry.cell}",
-             f".subckt {entry.adapter} {' '.join(ours)}"]
+             f".subckt {entry.adapter} {' '.join(ports_of_cell)}"]
     used = set()
     for name, nets, model, parameters in devices:
         renamed = []
@@ -400,7 +421,7 @@ def core_adapter(entry, path):
         used.update(renamed)
         lines.append(" ".join([name, *renamed, model, *parameters]))
     if missing := [port for port in ("A", "Y") if port not in used]:
-        raise BenchError(f"the core of {entry.kit} connects no device to our {' or '.join(missing)}")
+        raise BenchError(f"the core of {entry.kit} connects no device to the idulc {' or '.join(missing)}")
     lines.append(f".ends {entry.adapter}")
     return lines
 
@@ -489,6 +510,11 @@ class Job:
     def result(self):
         return self.outdir / self.cell / self.bench / f"{self.point.name}.json"
 
+    @property
+    def place(self):
+        """The cell, bench and point, the key of the job's figures."""
+        return (self.cell, self.bench, self.point.name)
+
     def __str__(self):
         return f"{self.cell} {self.bench} {self.point.name}"
 
@@ -498,10 +524,14 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def run(job):
-    """Run JOB and write its JSON. Returns its figures."""
+def run(job, composed=None):
+    """Run JOB and write its JSON. Returns its figures.
+
+    COMPOSED is the job's deck and figure names from compose(), where the
+    caller composed it already.
+    """
     job.result.unlink(missing_ok=True)
-    text, names = compose(job.cell, job.bench, job.point)
+    text, names = compose(job.cell, job.bench, job.point) if composed is None else composed
     figures = spice.figures(spice.run(text, job.folder), names, job.point.temp)
     corner = job.point.corner
     record = {"cell":    job.cell,
@@ -519,55 +549,314 @@ def run(job):
     return figures
 
 
-def jobs(outdir, point_list):
-    """Every cell, bench and point, the long sweeps first so that the pool ends together.
+def timed_run(job, composed=None):
+    """The figures of run(JOB), and the CPU seconds of its ngspice run.
 
-    A bench that takes no worst points runs at the named corners of
-    POINT_LIST alone.
+    A worker runs one ngspice at a time and waits for it, so the growth of
+    its children's CPU time is that run's alone.
     """
-    chosen = [(entry, bench) for entry in BENCHED for bench in entry.benches]
-    chosen.sort(key=lambda pair: not is_sweep(pair[1]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = run(job, composed)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return figures, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def jobs(outdir, point_list):
+    """Every kit cell on each deck that it shares, at every point of the deck.
+
+    A deck that takes no worst points runs at the named corners of
+    POINT_LIST alone. The jobs are in the order of the table, the decks and
+    POINT_LIST, which is the order of the report.
+    """
     found = []
-    for entry, bench in chosen:
-        for cell in (entry.cell,) if bench in entry.alone else entry.cells:
-            found += [Job(cell, bench, point, Path(outdir))
+    for entry in BENCHED:
+        for bench in entry.decks:
+            found += [Job(entry.kit, bench, point, Path(outdir))
                       for point in point_list if point.named or bench in entry.worst]
     return found
 
 
-def workers():
-    return len(os.sched_getaffinity(0))
+def in_run_order(job_list):
+    """JOB_LIST with the long sweeps first, so that the pool ends together."""
+    return sorted(job_list, key=lambda job: not is_sweep(job.bench))
 
 
-def run_all(outdir):
-    """Run every job in a pool. Returns the number of failed runs."""
-    all_jobs = jobs(outdir, points())
-    failures = []
-    with ProcessPoolExecutor(max_workers=workers()) as pool:
-        futures = {pool.submit(run, job): job for job in all_jobs}
+def workers(limit=None):
+    """One worker a processor that the runner may use, and at most LIMIT."""
+    count = len(os.sched_getaffinity(0))
+    return count if limit is None else max(1, min(count, limit))
+
+
+def simulate(job_list, limit=None):
+    """Run JOB_LIST in a pool. Returns ({place: figures}, failed jobs).
+
+    Every deck is composed here before the pool starts, so that all runs
+    read the decks as they were at the start, even where a deck is edited
+    while the pool runs.
+    """
+    composed, failures = {}, []
+    for job in job_list:
+        try:
+            composed[job] = compose(job.cell, job.bench, job.point)
+        except BenchError as error:
+            failures.append(job)
+            print(f"bench: FAIL {job}: {error}", flush=True)
+
+    found = {}
+    with ProcessPoolExecutor(max_workers=workers(limit)) as pool:
+        futures = {pool.submit(timed_run, job, composed[job]): job for job in in_run_order(composed)}
         for future in as_completed(futures):
             job = futures[future]
             try:
-                figures = future.result()
+                figures, seconds = future.result()
             except Exception as error:
                 # A crash of a run is a failure of that point like any other.
                 failures.append(job)
                 print(f"bench: FAIL {job}: {error}", flush=True)
                 continue
-            print(f"bench: {job}: " + ", ".join(f"{name}={value:.6g}" for name, value in figures.items()), flush=True)
+            found[job.place] = figures
+            print(f"bench: {job}: cpu {seconds:.1f} s: "
+                  + ", ".join(f"{name}={value:.6g}" for name, value in figures.items()), flush=True)
+    return found, failures
 
-    print(f"bench: runs {len(all_jobs)}, failed {len(failures)}, workers {workers()}, output {outdir}")
+
+def run_kit(outdir, report=None, limit=None):
+    """Run every kit job, and write REPORT when every run passed. Returns the number of failed runs."""
+    # The run's state is taken before any deck is read, so that it names the sources that the runs read.
+    start = time.monotonic()
+    made = None if report is None else made_now()
+    all_jobs = jobs(outdir, points())
+    found, failures = simulate(all_jobs, limit)
+    seconds = time.monotonic() - start
+    print(f"bench: runs {len(all_jobs)}, failed {len(failures)}, workers {workers(limit)}, "
+          f"{seconds:.0f} s, output {outdir}", flush=True)
+
+    if report is not None and failures:
+        print(f"bench: {shown(report)} is left as it was, because {len(failures)} runs failed")
+    elif report is not None:
+        figures = {(*job.place, name): value for job in all_jobs for name, value in found[job.place].items()}
+        write_report(report, figures, made)
+        print(f"bench: report {shown(report)}, {len(figures)} figures")
     return len(failures)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+# One line a figure: cell, bench, point, figure, value. The header names the
+# run that made the report.
+
+REPORT      = ROOT / "studies" / "kit_cells" / "figures.csv"
+MAKE_TARGET = "make kit"
+SOURCES     = ("cells", "benches", "idulc")
+COLUMNS     = "cell,bench,point,figure,value"
+ROW         = re.compile(rf"(\w+),(\w+),(\w+),(\w+),({spice.NUMBER}|[-+]?(?:nan|inf|infinity))", re.I)
+
+
+@dataclass(frozen=True)
+class Made:
+    target: str             # the make target that ran the runner
+    commit: str             # short commit, "and uncommitted changes" where SOURCES differ
+    date: str               # UTC date of the run's start
+    ngspice: str            # ngspice's version
+
+
+def commit(root=ROOT):
+    """The short commit of ROOT, with "and uncommitted changes" where SOURCES differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=root, capture_output=True,
+                            text=True)
+    if head.returncode or status.returncode:
+        raise BenchError(f"git names no commit in {root}: {(head.stderr or status.stderr).strip()[:200]}")
+    return head.stdout.strip() + (" and uncommitted changes" if status.stdout.strip() else "")
+
+
+def ngspice_version(banner=None):
+    """The version that ngspice's banner (from `ngspice -v` unless given) names."""
+    if banner is None:
+        try:
+            done = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed") from None
+        banner = done.stdout + done.stderr
+    found = re.findall(r"\bngspice-(\S+)", banner)
+    if len(set(found)) != 1:
+        raise BenchError(f"ngspice's banner names no single version: {banner.strip()[:200]!r}")
+    return found[0]
+
+
+def made_now(root=ROOT):
+    """The run starting now, at ROOT's sources."""
+    return Made(MAKE_TARGET, commit(root), datetime.now(timezone.utc).strftime("%Y-%m-%d"), ngspice_version())
+
+
+def report_header(name, made):
+    """The comment lines above the columns of the report called NAME."""
+    return ["# " + "-" * 76,
+            f"# {name}  The kit's cells on the idulc bench decks",
+            "# " + "-" * 76,
+            f"# Made by   {made.target}",
+            f"# Commit    {made.commit}",
+            f"# Date      {made.date}",
+            f"# ngspice   {made.ngspice}",
+            "#",
+            "# Written by idulc.bench. sg13g2_LevelUp runs whole, on the ports of",
+            "# idulc_levelup_1, and sg13g2_LevelDown as its core without",
+            "# sg13g2_SecondaryProtection. Values have 6 significant digits. CI",
+            "# simulates one typical point of each cell again and fails where a",
+            "# figure differs from this file by more than 1 %."]
+
+
+def write_report(path, figures, made):
+    """Write FIGURES, {(cell, bench, point, figure): value}, as the report at PATH."""
+    file = Path(path)
+    lines = [*report_header(file.name, made), COLUMNS]
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{' '.join(key)} is {value}, which the report can't hold")
+        lines.append(",".join([*key, f"{value:.6g}"]))
+
+    # Write beside the report and rename, so that a stopped run leaves the old report whole.
+    file.parent.mkdir(parents=True, exist_ok=True)
+    partial = file.with_name(file.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(file)
+
+
+def read_report(path=REPORT):
+    """{(cell, bench, point, figure): value} of the report at PATH.
+
+    Comment lines come before the columns line alone. A missing file, a line
+    that is not understood, a key given twice and a value that is not finite
+    each raise, as does a report without figures.
+    """
+    file = Path(path)
+    if not file.is_file():
+        raise BenchError(f"the report is not at {file}")
+    lines = file.read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+
+    figures, columns = {}, False
+    for number, line in enumerate(lines, 1):
+        where = f"{file}, line {number}"
+        if not columns and line.startswith("#"):
+            continue
+        if not columns:
+            if line != COLUMNS:
+                raise BenchError(f"{where}: not understood where the columns {COLUMNS} belong: {line[:80]!r}")
+            columns = True
+            continue
+        row = ROW.fullmatch(line)
+        if not row:
+            raise BenchError(f"{where}: not understood: {line[:80]!r}")
+        key, value = row.groups()[:4], float(row[5])
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {' '.join(key)} is {value}, not a finite value")
+        if key in figures:
+            raise BenchError(f"{where}: {' '.join(key)} is given twice")
+        figures[key] = value
+
+    if not figures:
+        raise BenchError(f"{file} holds no figure")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Re-check
+# ----------------------------------------------------------------------------
+# A figure agrees with the report within the larger of 1 % of the report's
+# value and its unit's absolute bound below. The bound decides only near
+# zero, as for the low swing, a few 1e-5 % either side of zero, where 1 % of
+# the value lies far below the numerical noise of ngspice.
+
+RECHECKED   = (("sg13g2_LevelUp", "levelup_1_transient"), ("sg13g2_LevelDown", "leveldown_1_transient"))
+RECHECK_AT  = "typ_1p20V_3p30V_25C"
+RELATIVE    = 0.01
+NEAR_ZERO   = {
+    "pct": 0.01,            # of the supply, 0.33 mV of VDDH
+    "ps":  0.1,
+    "uw":  0.01,
+    "v":   0.001,           # a tenth of the sweeps' 10 mV step
+    "na":  0.01,
+    "fc":  0.01,
+    "ua":  0.01,
+}
+
+
+def allowed(name, value):
+    """The largest difference from VALUE, the report's value of the figure NAME, that agrees."""
+    unit = name.rsplit("_", 1)[-1]
+    if unit not in NEAR_ZERO:
+        raise BenchError(f"the figure {name} has no unit of {', '.join(NEAR_ZERO)}")
+    return max(RELATIVE * abs(value), NEAR_ZERO[unit])
+
+
+def compare(reported, found):
+    """Each difference of FOUND, {(cell, bench, point): {figure: value}}, from REPORTED.
+
+    REPORTED is read_report()'s. Compared are the points of FOUND alone, and
+    a figure there that only one side has is a difference. Returns one line
+    a difference, none where they agree.
+    """
+    differences = []
+    for place, figures in found.items():
+        listed = {key[3]: value for key, value in reported.items() if key[:3] == place}
+        where = " ".join(place)
+        for name in sorted(listed.keys() - figures.keys()):
+            differences.append(f"{where} {name}: in the report, but the run printed no such figure")
+        for name, value in figures.items():
+            if name not in listed:
+                differences.append(f"{where} {name}: printed by the run, but missing from the report")
+            elif abs(value - listed[name]) > allowed(name, listed[name]):
+                differences.append(f"{where} {name}: {value:.6g} in the run, {listed[name]:.6g} in the report, "
+                                   f"more than {allowed(name, listed[name]):.3g} apart")
+    return differences
+
+
+def recheck_jobs(outdir, point_list=None):
+    """The typical point of each kit cell that the re-check runs."""
+    at = point_named(RECHECK_AT, point_list)
+    return [Job(cell, bench, at, Path(outdir)) for cell, bench in RECHECKED]
+
+
+def recheck(outdir, path=REPORT, limit=None):
+    """Simulate the typical point of each kit cell again, and fail where it differs from the report.
+
+    Returns the figures of the runs, {(cell, bench, point): {figure: value}}.
+    """
+    reported = read_report(path)
+    job_list = recheck_jobs(outdir)
+    found, failures = simulate(job_list, limit)
+    if failures:
+        raise BenchError(f"the re-check could not run {', '.join(str(job) for job in failures)}")
+    differences = compare(reported, found)
+    if differences:
+        raise BenchError(f"the kit's cells differ from {shown(path)}:\n  " + "\n  ".join(differences))
+    return {job.place: found[job.place] for job in job_list}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def count(text):
+    """A whole number of at least 1, for --workers."""
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return int(text)
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m idulc.bench",
-                                     description="Runs the converter benches on our and the kit's cells.")
-    parser.add_argument("--all", action="store_true", required=True, help="every cell, bench and point")
+                                     description="Runs the bench decks on the kit's cells.")
+    parser.add_argument("--kit", action="store_true", required=True, help="every kit cell, deck and point")
+    parser.add_argument("--report", type=Path, help="the report to write once every run has passed")
+    parser.add_argument("--workers", type=count, help="at most this many runs at once")
     parser.add_argument("outdir", type=Path)
     options = parser.parse_args(arguments)
     try:
-        return 1 if run_all(options.outdir) else 0
+        return 1 if run_kit(options.outdir, options.report, options.workers) else 0
     except (BenchError, CellError, SpiceError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 2

@@ -19,7 +19,7 @@ input's charge over its swing, taken the same way. Leakage is the power of
 every supply at the DC operating point of each input state, in a run of its
 own.
 
-Usage: python -m idulc.characterise CELL CORNER NETLIST OUT.json
+Usage: python -m idulc.characterise CELL CORNER NETLIST OUT.json [--reuse RECORD.json]
 """
 
 import concurrent.futures
@@ -28,6 +28,7 @@ import itertools
 import json
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -609,7 +610,7 @@ def leakage_deck(cell, corner, order):
             prints.append(f"let p_{supply.lower()}_{label} = -{corner.volts(supply):g} * i(v{node[supply]})")
         prints += [f"let v_{pin.name.lower()}_{label} = v({node[pin.name]})" for pin in cell.outputs]
     names = [line.split()[1] for line in prints]
-    lines += [".control", "op", *prints, f"print {' '.join(names)}", ".endc"]
+    lines += [".control", "op", *prints, f"print {' '.join(names)}", "rusage everything", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -761,6 +762,51 @@ def input_capacitance(cell, pin, timing, loads):
 
 
 # ----------------------------------------------------------------------------
+# Reuse of a record
+# ----------------------------------------------------------------------------
+# A characterisation follows from the inputs below alone: the netlist, the
+# grid, the code that composes, runs and reads the decks, the corners file,
+# the kit's models and the ngspice that runs them. Its record carries their
+# digest, and a committed record whose digest equals this build's is used
+# again in place of new runs, because the runs of one cell take up to a
+# quarter of an hour of CPU time. A change of any input runs them again.
+
+CODE   = ("idulc/characterise.py", "idulc/spice.py", "idulc/liberty.py", "idulc/cells.py")
+MODELS = ("models", "osdi")
+
+
+def inputs_digest(cell_name, corner_name, netlist, slews=SLEWS_NS, loads=LOADS_PF):
+    """sha256 of everything that the characterisation of CELL_NAME at CORNER_NAME follows from."""
+    digest = hashlib.sha256(repr((cell_name, corner_name, tuple(slews), tuple(loads))).encode())
+    if not Path(netlist).is_file():
+        raise CharacteriseError(f"no such netlist: {netlist}")
+    files = [Path(netlist), *(cells.ROOT / name for name in CODE), cells.CORNERS_FILE]
+    files += sorted(path for folder in MODELS for path in (spice.NGSPICE / folder).rglob("*") if path.is_file())
+    for path in files:
+        if not path.is_file():
+            raise CharacteriseError(f"an input of the characterisation is missing: {path}")
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    try:
+        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CharacteriseError(f"ngspice gives no version ({error})") from None
+    digest.update(version.encode())
+    return digest.hexdigest()
+
+
+def reusable(record, digest):
+    """The document of RECORD if it holds DIGEST, else None. A record that can't be read is no record."""
+    path = Path(record)
+    if not path.is_file():
+        return None
+    try:
+        document = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacteriseError(f"{path} is not JSON ({error})") from None
+    return document if document.get("inputs_sha256") == digest else None
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -772,14 +818,19 @@ def dump(document):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        print("usage: python -m idulc.characterise CELL CORNER NETLIST OUT.json", file=sys.stderr)
+    if len(arguments) not in (4, 6) or (len(arguments) == 6 and arguments[4] != "--reuse"):
+        print("usage: python -m idulc.characterise CELL CORNER NETLIST OUT.json [--reuse RECORD.json]", file=sys.stderr)
         return 2
-    cell, corner, netlist, out = arguments
+    cell, corner, netlist, out = arguments[:4]
     out = Path(out)
     work = out.parent.parent / "work" / corner / cell
     try:
-        document = characterise(cell, corner, netlist, work)
+        digest = inputs_digest(cell, corner, netlist)
+        document = reusable(arguments[5], digest) if len(arguments) == 6 else None
+        if document is not None:
+            print(f"characterise: {cell} at {corner} reuses {arguments[5]}, whose inputs are unchanged")
+        else:
+            document = characterise(cell, corner, netlist, work) | {"inputs_sha256": digest}
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -4,9 +4,9 @@
 """Writes the one-page datasheet of each characterised cell (architecture,
 section 5.4) into doc/datasheets/CELL.rst.
 
-The figures come from the JSON files that `make benches` writes with
-idulc.bench, one for each cell, bench and point, and the pin capacitances
-from the Liberty files. The kit's cell and the reference paper stand beside
+The figures of the idulc cells come from the run of `signoff run
+signoff/central.toml`, those of the kit's cells from the kit report that
+`make kit` writes, and the pin capacitances from the Liberty files. The kit's cell and the reference paper stand beside
 each figure but those of power sequencing, and are never pass marks. The
 kit has no universal converter, so the paper alone stands beside
 idulc_universal_1. The limits printed beside, and the worst points of the
@@ -14,16 +14,14 @@ up-converting cells, are read from the locked specification.
 """
 
 import itertools
-import json
 import math
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from idulc import bench as benches
-from idulc import cells, liberty
+from idulc import cells, liberty, results
 from idulc.liberty import LibertyError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -115,8 +113,9 @@ SHEETS = {
         kit_label  = "sg13g2_LevelUp",
         kit_called = "the kit's cell",
         kit_run    = ("The figures of the kit's sg13g2_LevelUp come from the same bench decks run on the kit's "
-                      "schematic netlist, because the kit ships no extracted netlist of it. That netlist has no "
-                      "wiring capacitance, which favours the kit's cell."),
+                      "schematic netlist by ``make kit``, into the report of the kit's cells, because the kit "
+                      "ships no extracted netlist of it. That netlist has no wiring capacitance, which favours "
+                      "the kit's cell."),
         transient  = "levelup_1_transient",
         loads      = (("45 fF", ""), ("200 fF", "_200f")),
         worst      = True,
@@ -155,8 +154,9 @@ SHEETS = {
         kit        = "sg13g2_LevelDown",
         kit_label  = "sg13g2_LevelDown core",
         kit_called = "the sg13g2_LevelDown core",
-        kit_run    = ("The figures of the sg13g2_LevelDown core come from the same bench decks run on the kit's "
-                      "sg13g2_LevelDown without its secondary protection (its series resistor and diodes). The "
+        kit_run    = ("The figures of the sg13g2_LevelDown core come from the same bench decks run by ``make kit`` "
+                      "on the kit's sg13g2_LevelDown without its secondary protection (its series resistor and "
+                      "diodes), into the report of the kit's cells. The "
                       "benches take that core from the kit's schematic netlist at run time, because the kit ships "
                       "no extracted netlist of it. That netlist has no wiring capacitance, which favours the "
                       "sg13g2_LevelDown core. The delay limits of the specification are the slower edge of "
@@ -324,21 +324,51 @@ GROUND  = "VSS"
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_results(folder, cell, bench):
-    """{point name: result} of CELL on BENCH."""
-    place = Path(folder) / cell / bench
-    files = sorted(place.glob("*.json"))
-    if not files:
-        raise DatasheetError(f"no results of {cell} on {bench} in {place}")
+@dataclass(frozen=True)
+class Figures:
+    """The figures of the datasheets: the idulc cells' from signoff's run, the kit's from its report."""
+    run: Path               # signoff's run folder, build/signoff/central
+    report: Path            # the committed report of the kit's cells
+
+    def results(self, cell, bench):
+        if cell in cells.CELLS:
+            try:
+                return {point: one for point, one in results.results(bench, self.run).items() if one["cell"] == cell}
+            except results.ResultsError as error:
+                raise DatasheetError(str(error)) from None
+        return kit_results(self.report, cell, bench)
+
+
+def kit_results(report, cell, bench):
+    """{point name: result} of the kit's CELL on BENCH, from the kit report."""
+    try:
+        figures = benches.read_report(report)
+        points = {point.name: point for point in benches.points()}
+    except (benches.BenchError, cells.CellError) as error:
+        raise DatasheetError(str(error)) from None
     found = {}
-    for path in files:
-        try:
-            result = json.loads(path.read_text())
-            found[result["point"]] = result
-            for key in ("vddl", "vddh", "temp", "process", "figures"):
-                result[key]
-        except (ValueError, KeyError, TypeError) as error:
-            raise DatasheetError(f"{path}: not a bench result ({error!r})") from None
+    for (one_cell, one_bench, name, figure_name), value in figures.items():
+        if (one_cell, one_bench) != (cell, bench):
+            continue
+        if name not in points:
+            raise DatasheetError(f"{report}: {cell} on {bench} at {name}, which is no point of the benches")
+        point = points[name]
+        record = found.setdefault(name, {"cell": cell, "bench": bench, "point": name, "corner": point.corner.name,
+                                         "process": point.corner.process, "vddl": point.vddl, "vddh": point.vddh,
+                                         "temp": point.temp, "figures": {}})
+        record["figures"][figure_name] = value
+    return found
+
+
+def read_results(source, cell, bench):
+    """{point name: result} of CELL on BENCH from SOURCE, which has a results(cell, bench)."""
+    found = source.results(cell, bench)
+    if not found:
+        raise DatasheetError(f"no results of {cell} on {bench}")
+    for point, result in found.items():
+        missing = [key for key in ("vddl", "vddh", "temp", "process", "figures") if key not in result]
+        if missing:
+            raise DatasheetError(f"the result of {cell} on {bench} at {point} has no {', '.join(missing)}")
     return found
 
 
@@ -451,15 +481,10 @@ def worst_places(row, path):
 
 
 def run_name():
-    """The make target and commit that made the figures."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "idulc"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"git can't name the commit ({error})") from None
-    return f"``make benches`` at commit {commit}" + (" with uncommitted changes" if changed else "")
+    """The run that made the figures, in words, which CI's comparison keeps true."""
+    return ("``make`` from the sources committed with this page, in the spec check of ``signoff run "
+            "signoff/central.toml``. CI makes the page again from its own run and fails where a printed figure "
+            "differs")
 
 
 # ----------------------------------------------------------------------------
@@ -532,10 +557,10 @@ def printed(result, name):
     return f"{figure(result, name):.{DIGITS[name.rsplit('_', 1)[-1]]}f}"
 
 
-def write(sheet, bench_folder, libs, run, spec):
+def write(sheet, source, libs, run, spec):
     """The page of SHEET in reStructuredText."""
     writer = universal_page if isinstance(sheet, Universal) else converter_page
-    return writer(sheet, bench_folder, libs, run, spec)
+    return writer(sheet, source, libs, run, spec)
 
 
 def page(cell, sections):
@@ -550,7 +575,7 @@ def page(cell, sections):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def converter_page(sheet, bench_folder, libs, run, spec):
+def converter_page(sheet, source, libs, run, spec):
     """The page of a converter with one input and one output, beside the kit's counterpart."""
     corners = cells.corners()
     typical, slow = corners[0], next(corner for corner in corners if corner.process == "ss")
@@ -558,8 +583,8 @@ def converter_page(sheet, bench_folder, libs, run, spec):
     cell, kit, prefix = cells.cell(sheet.cell), sheet.kit_label, sheet.transient
 
     # Results
-    ours, kits = (read_results(bench_folder, name, sheet.transient) for name in (sheet.cell, sheet.kit))
-    lowest_ours, lowest_kits = (read_results(bench_folder, name, sheet.lowest.bench) for name in (sheet.cell, sheet.kit))
+    ours, kits = (read_results(source, name, sheet.transient) for name in (sheet.cell, sheet.kit))
+    lowest_ours, lowest_kits = (read_results(source, name, sheet.lowest.bench) for name in (sheet.cell, sheet.kit))
 
     def both(result, kit_result, name):
         return printed(result, name), printed(kit_result, name)
@@ -597,7 +622,7 @@ def converter_page(sheet, bench_folder, libs, run, spec):
     sections.append(("Function", body))
 
     # Conditions
-    text = (f"Every figure of this page was made by {run}. The figures of {sheet.cell} come from "
+    text = (f"Every figure of {sheet.cell} on this page was made by {run}. The figures come from "
             f"its netlist extracted from layout by ``signoff extract``. {sheet.kit_run} The input A is "
             "driven by a straight ramp whose 20 % to 80 % time is 0.15 ns. Delays run from 50 % of "
             f"{supply_in} on A to 50 % of {supply_out} on Y.")
@@ -666,7 +691,7 @@ def converter_page(sheet, bench_folder, libs, run, spec):
 
     # Power sequencing
     sequencing = sheet.sequencing
-    states = read_results(bench_folder, sheet.cell, sequencing.bench)
+    states = read_results(source, sheet.cell, sequencing.bench)
     settled = [named(states, corner) for corner in corners]
     rows = [[label, *(printed(result, name) for result in settled),
              corner_limit(spec, sequencing.bench, name, [corner.name for corner in corners])]
@@ -784,10 +809,10 @@ def worst_text(places, slow):
     return text
 
 
-def corner_table(part, bench_folder, cell, corners, spec):
+def corner_table(part, source, cell, corners, spec):
     """The body of a section of figures read at the named corners alone."""
-    results = read_results(bench_folder, cell, part.bench)
-    settled = [named(results, corner) for corner in corners]
+    found = read_results(source, cell, part.bench)
+    settled = [named(found, corner) for corner in corners]
     names = [corner.name for corner in corners]
     rows = [[label, *(printed(result, name) for result in settled),
              *([own_limit(part.bench, name) or corner_limit(spec, part.bench, name, names)] if part.limited else [])]
@@ -798,7 +823,7 @@ def corner_table(part, bench_folder, cell, corners, spec):
     return body + table(part.caption, widths, header, rows)
 
 
-def universal_page(sheet, bench_folder, libs, run, spec):
+def universal_page(sheet, source, libs, run, spec):
     """The page of the universal converter, beside the reference paper."""
     corners = cells.corners()
     typical, slow = corners[0], next(corner for corner in corners if corner.process == "ss")
@@ -810,7 +835,7 @@ def universal_page(sheet, bench_folder, libs, run, spec):
     sections = []
 
     # Results, each point as label, result and place of its limit
-    ours, lowest_ours = (read_results(bench_folder, sheet.cell, name) for name in (bench, sheet.lowest.bench))
+    ours, lowest_ours = (read_results(source, sheet.cell, name) for name in (bench, sheet.lowest.bench))
     named_points = [(corner.name, named(ours, corner), corner.name) for corner in corners]
     worst_points = [(point_label(result), result, place) for result, place in at_points(ours, slow, spec, bench)]
     lowest_points = [(corner.name, named(lowest_ours, corner), corner.name) for corner in corners]
@@ -902,8 +927,8 @@ def universal_page(sheet, bench_folder, libs, run, spec):
     sections.append(("Output Swing", body))
 
     # Modes and mode changes
-    sections.append((sheet.modes.title, corner_table(sheet.modes, bench_folder, sheet.cell, corners, spec)))
-    sections.append((sheet.mode_change.title, corner_table(sheet.mode_change, bench_folder, sheet.cell, corners, spec)))
+    sections.append((sheet.modes.title, corner_table(sheet.modes, source, sheet.cell, corners, spec)))
+    sections.append((sheet.mode_change.title, corner_table(sheet.mode_change, source, sheet.cell, corners, spec)))
 
     # Lowest level
     lowest = sheet.lowest
@@ -927,7 +952,7 @@ def universal_page(sheet, bench_folder, libs, run, spec):
     sections.append(("The Reference Paper", body))
 
     # Power sequencing
-    sections.append((sheet.sequencing.title, corner_table(sheet.sequencing, bench_folder, sheet.cell, corners, spec)))
+    sections.append((sheet.sequencing.title, corner_table(sheet.sequencing, source, sheet.cell, corners, spec)))
     return page(sheet.cell, sections)
 
 
@@ -935,14 +960,54 @@ def universal_page(sheet, bench_folder, libs, run, spec):
 # Command
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def compare(committed, generated):
+    """The lines in which each datasheet of the folder GENERATED differs from its copy in COMMITTED.
+
+    Both are printed to the same digits, so a figure that rounds alike
+    prints alike and any difference is a figure that moved.
+    """
+    committed, generated = Path(committed), Path(generated)
+    made = sorted(path.name for path in generated.glob("*.rst"))
+    if not made:
+        raise DatasheetError(f"no datasheet in {generated}")
+    kept = sorted(path.name for path in committed.glob("*.rst"))
+    differences = [f"{name}: no such committed datasheet" for name in made if name not in kept]
+    differences += [f"{name}: committed, but no longer generated" for name in kept if name not in made]
+    for name in sorted(set(made) & set(kept)):
+        old, new = (folder.joinpath(name).read_text().split("\n") for folder in (committed, generated))
+        for at, (was, now) in enumerate(itertools.zip_longest(old, new, fillvalue="")):
+            if was != now:
+                differences.append(f"{name}, line {at + 1}: committed {was.strip()[:100]!r}, generated {now.strip()[:100]!r}")
+    return differences
+
+
 def main(arguments):
-    if len(arguments) < 3:
-        print("usage: python -m idulc.datasheet BENCH_FOLDER LIB... OUT_FOLDER", file=sys.stderr)
+    if len(arguments) == 3 and arguments[0] == "--compare":
+        try:
+            differences = compare(arguments[1], arguments[2])
+        except DatasheetError as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 2
+        for line in differences:
+            print(f"datasheet: {line}")
+        if differences:
+            print(f"datasheet: {len(differences)} lines differ; run make and commit doc/datasheets")
+            return 1
+        print(f"datasheet: every datasheet in {arguments[1]} equals the one generated in {arguments[2]}")
+        return 0
+    if len(arguments) < 4:
+        print("usage: python -m idulc.datasheet SIGNOFF_RUN KIT_REPORT OUT_FOLDER LIB...\n"
+              "       python -m idulc.datasheet --compare COMMITTED_FOLDER GENERATED_FOLDER", file=sys.stderr)
         return 2
-    bench_folder, libs, out = arguments[0], arguments[1:-1], Path(arguments[-1])
+    source = Figures(Path(arguments[0]), Path(arguments[1]))
+    out, libs = Path(arguments[2]), arguments[3:]
     try:
         run, spec = run_name(), limits()
-        texts = {name: write(sheet, bench_folder, libs, run, spec) for name, sheet in SHEETS.items()}
+        texts = {name: write(sheet, source, libs, run, spec) for name, sheet in SHEETS.items()}
     except (DatasheetError, cells.CellError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2

@@ -15,6 +15,8 @@ from idulc import bench, cells, spice
 from idulc.bench import BenchError
 from idulc.spice import SpiceError
 
+import deck_lines
+
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "bench"
 TYPICAL = cells.Corner("typ_1p20V_3p30V_25C", "tt", 25.0, 1.2, 3.3, 0.0)
@@ -108,18 +110,12 @@ def test_the_universal_converter_has_no_adapter():
         bench.adapter(bench.KIT_NETLIST, universal())
 
 
-@pytest.mark.parametrize("name", ["universal_1_modes", "universal_1_power_up"])
-def test_universal_deck_runs_on_our_cell_alone_at_the_three_corners(tmp_path, name):
-    found = [job for job in bench.jobs(tmp_path, bench.points()) if job.bench == name]
-    corners = [corner.name for corner in cells.corners()]
-    assert [(job.cell, job.point.name) for job in found] == [("idulc_universal_1", corner) for corner in corners]
-    assert found[0].result == tmp_path / "idulc_universal_1" / name / "typ_1p20V_3p30V_25C.json"
+def test_no_job_runs_a_universal_deck(tmp_path):
+    assert not [job for job in bench.jobs(tmp_path, bench.points()) if job.bench.startswith("universal_1")]
 
 
-def test_no_job_runs_on_a_missing_kit_cell(tmp_path):
-    assert all(job.cell for job in bench.jobs(tmp_path, bench.points()))
-    assert {job.cell for job in bench.jobs(tmp_path, bench.points()) if job.bench.startswith("universal_1")} == \
-        {"idulc_universal_1"}
+def test_every_job_runs_a_kit_cell(tmp_path):
+    assert {job.cell for job in bench.jobs(tmp_path, bench.points())} == {"sg13g2_LevelUp", "sg13g2_LevelDown"}
 
 
 @pytest.mark.parametrize("name", ["universal_1_modes", "universal_1_power_up"])
@@ -174,30 +170,45 @@ def test_the_level_down_has_the_ports_of_the_level_up():
 # ----------------------------------------------------------------------------
 
 def test_good_transient_output_gives_every_figure():
-    figures = spice.figures(read("transient_good.log"), TRANSIENT_FIGURES, 25.0)
+    figures = spice.figures(read("levelup_transient_good.log"), TRANSIENT_FIGURES, 25.0)
     assert list(figures) == TRANSIENT_FIGURES
-    assert figures["rise_ps"] == 446.606 and figures["power_uw"] == 89.7524
-    assert figures["y_low_pct"] == 4.92126e-09
+    assert figures["rise_ps"] == 348.403 and figures["power_uw"] == 102.705
+    assert figures["y_low_pct"] == 7.55036e-09
+
+
+def test_good_level_down_transient_output_gives_every_figure():
+    figures = spice.figures(read("leveldown_transient_good.log"), DOWN_FIGURES, 25.0)
+    assert list(figures) == DOWN_FIGURES
+    assert figures["rise_ps"] == 121.63 and figures["power_uw"] == 43.5592
+    assert figures["y_low_pct"] == 2.34077e-06
 
 
 def test_good_sweep_output_gives_the_lowest_vddl():
     assert spice.figures(read("lowest_good.log"), ["vddl_v"], 25.0) == {"vddl_v": 0.85}
 
 
+# A truncated output ends before the second transient, which gives the swing.
 @pytest.mark.parametrize("log, message", [
-    ("transient_missing.log",  "no figure power_uw"),
-    ("transient_failed.log",   "measures rise_delay, rise_ps failed"),
-    ("transient_garbled.log",  "figure rise_ps is garbled"),
-    ("transient_nan.log",      "figure power_10f_uw is garbled"),
-    ("transient_twice.log",    "figure power_uw 2 times"),
-    ("transient_error.log",    "ngspice: Error: unknown subckt"),
-    ("transient_aborted.log",  "ngspice: doAnalyses: TRAN:  Timestep too small"),
-    ("transient_warning.log",  "ngspice: Warning: upper limit"),
-    ("transient_hot.log",      "ran at 125 C, not 25 C"),
+    ("levelup_transient_missing.log",      "no figure power_uw"),
+    ("levelup_transient_failed.log",       "the measures rise_delay failed"),
+    ("levelup_transient_garbled.log",      "figure rise_ps is garbled"),
+    ("levelup_transient_nan.log",          "figure power_10f_uw is garbled"),
+    ("levelup_transient_twice.log",        "figure power_uw 2 times"),
+    ("levelup_transient_truncated.log",    "no figure y_high_pct"),
+    ("levelup_transient_error.log",        "ngspice: Error: unknown subckt"),
+    ("levelup_transient_aborted.log",      "ngspice: doAnalyses: TRAN:  Timestep too small"),
+    ("levelup_transient_warning.log",      "ngspice: Warning: upper limit"),
+    ("levelup_transient_hot.log",          "ran at 125 C, not 25 C"),
+    ("leveldown_transient_missing.log",    "no figure power_uw"),
+    ("leveldown_transient_failed.log",     "the measures rise_delay failed"),
+    ("leveldown_transient_garbled.log",    "figure rise_ps is garbled"),
+    ("leveldown_transient_twice.log",      "figure power_uw 2 times"),
+    ("leveldown_transient_truncated.log",  "no figure y_high_pct"),
 ])
 def test_bad_transient_output_fails(log, message):
+    figures = TRANSIENT_FIGURES if log.startswith("levelup") else DOWN_FIGURES
     with pytest.raises(SpiceError, match=re.escape(message)):
-        spice.figures(read(log), TRANSIENT_FIGURES, 25.0)
+        spice.figures(read(log), figures, 25.0)
 
 
 def test_sweep_output_without_an_analysis_fails():
@@ -254,6 +265,64 @@ def test_sweeps_are_the_decks_that_loop(name, sweep):
 def test_deck_without_figures_fails():
     with pytest.raises(BenchError, match="prints no figure"):
         bench.figure_names(read("no_figures.sp"))
+
+
+# ----------------------------------------------------------------------------
+# Transient decks of the level converters
+# ----------------------------------------------------------------------------
+# Each deck runs two transients on the same copies: the first at 100 MHz in
+# steps of 10 ps for the delays and the power, the second at 5 MHz in steps
+# of 1 ns with 1 pF in place of 45 fF on X45F for the swing.
+
+# Each deck's cell and the load on each copy
+CONVERTERS = {
+    "levelup_1_transient":   ("idulc_levelup_1",   {"10f": "10f", "45f": "{load}", "90f": "90f", "200f": "200f"}),
+    "leveldown_1_transient": ("idulc_leveldown_1", {"10f": "10f", "45f": "{load}", "90f": "90f"}),
+}
+SWING_FIGURES = ["y_high_pct", "y_low_pct"]
+
+
+@pytest.mark.parametrize("name", CONVERTERS)
+def test_transient_deck_holds_each_load_on_supplies_of_its_own(name):
+    cell, loads = CONVERTERS[name]
+    text = deck(name)
+    found, parts = deck_lines.instances(text, cell, bench.cell_ports(cell)), deck_lines.elements(text, "VC")
+    assert sorted(found) == sorted(loads)
+    for copy, load in loads.items():
+        tag = copy.removesuffix("f")
+        assert found[copy] == {"A": "a", "Y": f"y{tag}", "VDDL": f"vddl{tag}", "VDDH": f"vddh{tag}", "VSS": "0",
+                               "VBB": f"vbb{tag}"}, copy
+        assert parts[f"c{copy}"] == [f"y{tag}", "0", load], copy
+        assert parts[f"vddl{tag}"] == [f"vddl{tag}", "0", "{vdd}"], copy
+        assert parts[f"vddh{tag}"] == [f"vddh{tag}", "0", "{vddh}"], copy
+        assert parts[f"vbb{tag}"] == [f"vbb{tag}", "0", "{vbb}"], copy
+
+
+@pytest.mark.parametrize("name", CONVERTERS)
+def test_transient_deck_puts_1_pf_on_x45f_for_its_second_transient_alone(name):
+    text = deck(name)
+    supply = "{vdd}" if name.startswith("levelup") else "{vddh}"
+    assert re.findall(r"(?m)^\.param width=(\S+) period=(\S+) load=(\S+)$", text) == [("4.75n", "10n", "45f")]
+    assert deck_lines.elements(text, "V")["va"] == ["a", "0", "PULSE(0", supply, "1n", "0.25n", "0.25n", "{width}",
+                                                    "{period})"]
+    first, second = re.split(r"(?m)^reset$", text.split(".control")[1])
+    assert re.findall(r"(?m)^tran (\S+) (\S+)$", first) == [("10p", "42n")]
+    assert re.findall(r"(?m)^tran (\S+) (\S+)$", second) == [("1n", "202n")]
+    assert re.findall(r"(?m)^alterparam (\w+)=(\S+)$", first) == [
+        ("width", "99.75n"), ("period", "200n"), ("load", "1p")]
+
+    # A vector of the first transient is gone after the reset, so each of its
+    # figures is printed before it.
+    assert re.findall(r"(?m)^echo (\w+) =", second) == SWING_FIGURES
+
+
+@pytest.mark.parametrize("name", CONVERTERS)
+def test_transient_deck_runs_on_the_kits_cell_with_every_copy_on_the_adapter(name):
+    cell, loads = CONVERTERS[name]
+    entry = bench.benched(cell)
+    kit = bench.KIT_NETLIST if entry.adapted == "whole" else case("kit_leveldown_good.spi")
+    copies = re.findall(rf"(?m)^X(\w+)\s.*\s{entry.adapter}$", bench.kit_deck(deck(name), kit, entry))
+    assert sorted(copy.lower() for copy in copies) == sorted(loads)
 
 
 # ----------------------------------------------------------------------------
@@ -458,44 +527,38 @@ def test_run_without_a_netlist_fails_and_leaves_no_result(tmp_path, monkeypatch)
     assert not job.result.exists()
 
 
-def test_every_cell_bench_and_point_is_a_job(tmp_path):
+def test_every_kit_cell_deck_and_point_is_a_job(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
-    assert len(found) == 2 * 2 * 6 + 2 * 2 * 3 + 2 * 3 + 3 * 3 + 2 * 6
+    assert len(found) == 2 * 6 + 2 * 3
     assert len(set(found)) == len(found)
-    assert found[0].bench == "levelup_1_lowest_vddl"
-    assert found[0].result == tmp_path / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C.json"
-    assert found[0].folder == tmp_path / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C"
+    assert found[0].bench == "levelup_1_transient"
+    assert found[0].result == tmp_path / "sg13g2_LevelUp" / "levelup_1_transient" / "typ_1p20V_3p30V_25C.json"
+    assert found[0].folder == tmp_path / "sg13g2_LevelUp" / "levelup_1_transient" / "typ_1p20V_3p30V_25C"
 
 
 def test_the_level_down_runs_at_the_named_corners_alone(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
-    down = [job for job in found if job.cell in ("idulc_leveldown_1", "sg13g2_LevelDown")]
+    down = [job for job in found if job.cell == "sg13g2_LevelDown"]
     corners = [corner.name for corner in cells.corners()]
-    assert len(down) == 2 * 2 * 3 + 3
+    assert len(down) == 2 * 3
     assert all(job.point.name in corners and job.point.named for job in down)
-    assert {job.cell for job in found if job.point.name not in corners} == {"idulc_levelup_1", "sg13g2_LevelUp",
-                                                                          "idulc_universal_1"}
+    assert {job.cell for job in found if job.point.name not in corners} == {"sg13g2_LevelUp"}
 
 
-@pytest.mark.parametrize("cell, kit, name", [
-    ("idulc_levelup_1",   "sg13g2_LevelUp",   "levelup_1_power_up"),
-    ("idulc_leveldown_1", "sg13g2_LevelDown", "leveldown_1_power_up"),
+@pytest.mark.parametrize("kit, name", [
+    ("sg13g2_LevelUp",   "levelup_1_power_up"),
+    ("sg13g2_LevelDown", "leveldown_1_power_up"),
 ])
-def test_power_up_runs_on_our_cell_alone_at_the_three_corners(tmp_path, cell, kit, name):
-    found = [job for job in bench.jobs(tmp_path, bench.points()) if job.bench == name]
-    corners = [corner.name for corner in cells.corners()]
-    assert [(job.cell, job.point.name) for job in found] == [(cell, corner) for corner in corners]
-    assert all(job.point.named for job in found)
-    assert not any(job.cell == kit and job.bench == name for job in bench.jobs(tmp_path, bench.points()))
-    assert found[0].result == tmp_path / cell / name / "typ_1p20V_3p30V_25C.json"
+def test_no_job_runs_a_power_up_deck(tmp_path, kit, name):
+    found = bench.jobs(tmp_path, bench.points())
+    assert any(job.cell == kit for job in found)
+    assert not any(job.bench == name for job in found)
 
 
-def test_the_up_converting_cells_run_their_worst_decks_at_the_worst_points(tmp_path):
+def test_the_kit_level_up_runs_its_decks_at_the_worst_points(tmp_path):
     found = bench.jobs(tmp_path, bench.points())
     worst = {(job.cell, job.bench) for job in found if not job.point.named}
-    assert worst == {(cell, name) for cell in ("idulc_levelup_1", "sg13g2_LevelUp")
-                     for name in ("levelup_1_transient", "levelup_1_lowest_vddl")} | \
-                    {("idulc_universal_1", name) for name in ("universal_1_transient", "universal_1_lowest_vddl")}
+    assert worst == {("sg13g2_LevelUp", name) for name in ("levelup_1_transient", "levelup_1_lowest_vddl")}
 
 
 @pytest.mark.parametrize("kit, name", [
@@ -521,22 +584,20 @@ def test_the_kit_level_down_files_under_its_own_name(tmp_path):
     assert job.result.parent.parent == tmp_path / "sg13g2_LevelDown"
 
 
-def test_sweeps_come_first(tmp_path):
-    found = [job.bench for job in bench.jobs(tmp_path, bench.points())]
-    sweeps = 2 * 6 + 2 * 3 + 3 * 3 + 6
-    assert set(found[:sweeps]) == {"levelup_1_lowest_vddl", "leveldown_1_lowest_input", "universal_1_lowest_vddl",
-                                   "levelup_1_power_up", "leveldown_1_power_up", "universal_1_power_up"}
-    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient", "universal_1_modes",
-                                   "universal_1_transient", "universal_1_mode_change"}
+def test_sweeps_run_first(tmp_path):
+    found = [job.bench for job in bench.in_run_order(bench.jobs(tmp_path, bench.points()))]
+    sweeps = 6 + 3
+    assert set(found[:sweeps]) == {"levelup_1_lowest_vddl", "leveldown_1_lowest_input"}
+    assert set(found[sweeps:]) == {"levelup_1_transient", "leveldown_1_transient"}
 
 
 def test_failed_run_exits_non_zero_naming_its_point(tmp_path, monkeypatch, capsys):
-    # The job goes to a worker process, so it fails by its own bench name.
     point = bench.Point("typ_1p20V_3p30V_25C", TYPICAL, 3.3, 25.0)
-    monkeypatch.setattr(bench, "jobs", lambda outdir, found: [bench.Job(bench.CELL, "nokit_bench", point, Path(outdir))])
-    assert bench.main(["--all", str(tmp_path)]) == 1
+    monkeypatch.setattr(bench, "jobs",
+                        lambda outdir, found: [bench.Job(bench.KIT_CELL, "nokit_bench", point, Path(outdir))])
+    assert bench.main(["--kit", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "FAIL idulc_levelup_1 nokit_bench typ_1p20V_3p30V_25C: the deck of bench nokit_bench is not at" in out
+    assert "FAIL sg13g2_LevelUp nokit_bench typ_1p20V_3p30V_25C: the deck of bench nokit_bench is not at" in out
     assert "runs 1, failed 1" in out
 
 
@@ -547,6 +608,13 @@ def test_failed_run_exits_non_zero_naming_its_point(tmp_path, monkeypatch, capsy
 def simulate(name, cell_files, tmp_path):
     text = spice.compose(TYPICAL, deck(name), cell_files)
     return spice.figures(spice.run(text, tmp_path / "run"), bench.figure_names(deck(name)), 25.0)
+
+
+def switched(name, tmp_path, rise_ohms, fall_ohms):
+    """The figures of transient deck NAME on the switch stand-in of its cell, with these edges."""
+    parameters = tmp_path / "parameters.spice"
+    parameters.write_text(f".param rise_ohms={rise_ohms!r} fall_ohms={fall_ohms!r}\n")
+    return simulate(name, [parameters, case(name.replace("_1_transient", "_transient_cell.spice"))], tmp_path)
 
 
 def test_transient_power_is_the_supplies_and_the_load(tmp_path):
@@ -577,6 +645,26 @@ def test_transient_swing_and_delays_follow_the_edges(tmp_path):
     assert figures["fall_ps"]      == pytest.approx(fall(45e-15),  abs=10)
     assert figures["rise_200f_ps"] == pytest.approx(rise(200e-15), abs=10)
     assert figures["fall_200f_ps"] == pytest.approx(fall(200e-15), abs=10)
+
+
+@pytest.mark.parametrize("name", CONVERTERS)
+def test_transient_swing_and_delays_follow_a_slow_rise(name, tmp_path):
+    # Through 25 kOhm, Y climbs towards its supply with a time constant of
+    # 25 ns at 1 pF, so its level 100 ns after the edge shows both the load
+    # and the time. At 45 fF it would be settled. The corners of the input's
+    # ramp at 1 ns and 1.25 ns are time points, so the switch acts within
+    # 0.125 ns of the crossing, which moves the level by at most 0.01 % of
+    # the supply. The check allows twice that for the steps of 1 ns.
+    figures = switched(name, tmp_path, 25e3, 1e3)
+    expected = 100 * (1 - math.exp(-(101e-9 - 1.125e-9) / (25e3 * 1e-12)))
+    assert figures["y_high_pct"] == pytest.approx(expected, abs=0.02)
+    assert figures["y_low_pct"] == pytest.approx(0, abs=1e-3)
+
+    # The switches act as A crosses half of its supply, so each delay at
+    # 45 fF is the RC to half of Y's. The edges differ by far more than a
+    # step of 10 ps, so a deck that swapped them would miss both.
+    assert figures["rise_ps"] == pytest.approx(1e12 * 25e3 * 45e-15 * math.log(2), abs=10)
+    assert figures["fall_ps"] == pytest.approx(1e12 * 1e3 * 45e-15 * math.log(2), abs=10)
 
 
 def sweep(tmp_path, **shares):
@@ -628,17 +716,6 @@ def test_level_down_power_is_the_supplies_and_the_load(tmp_path):
     assert figures["power_uw"]     == pytest.approx(static + load[45e-15], rel=1e-3)
     assert figures["power_90f_uw"] == pytest.approx(static + load[90e-15], rel=1e-3)
     assert figures["internal_uw"]  == pytest.approx(static, rel=1e-3)
-
-
-def test_level_down_swing_and_delays_follow_the_edges(tmp_path):
-    figures = simulate("leveldown_1_transient", [case("leveldown_switch_cell.spice")], tmp_path)
-    assert figures["y_high_pct"] == pytest.approx(100, abs=1e-3)
-    assert figures["y_low_pct"]  == pytest.approx(0, abs=1e-3)
-
-    # The switches act at 50 % of VDDH on A, so each delay is the RC to 50 % of VDDL.
-    delay = 1e12 * 1e3 * 45e-15 * math.log(2)
-    assert figures["rise_ps"] == pytest.approx(delay, abs=10)
-    assert figures["fall_ps"] == pytest.approx(delay, abs=10)
 
 
 def input_sweep(tmp_path, **shares):
@@ -1030,6 +1107,6 @@ def test_bad_power_up_output_fails(deck, log, message):
 # Command line
 # ----------------------------------------------------------------------------
 
-def test_command_needs_all(tmp_path):
+def test_command_needs_kit(tmp_path):
     with pytest.raises(SystemExit):
         bench.main([str(tmp_path)])

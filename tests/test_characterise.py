@@ -605,3 +605,73 @@ def test_a_grid_without_the_select_slews_keeps_its_own():
     select = next(arc for arc in characterise.arcs(universal) if arc.related == "S0")
     assert characterise.arc_slews(universal, select, (0.06, 0.4)) == (0.06, 0.4)
     assert characterise.arc_slews(universal, select, (0.06, 0.15)) == (0.15,)
+
+
+# ----------------------------------------------------------------------------
+# Reuse of a committed record
+# ----------------------------------------------------------------------------
+
+NETLIST = CASES / "idulc_levelup_1.spice"
+
+
+def test_the_digest_follows_the_netlist_and_the_grid(tmp_path):
+    first = characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST)
+    assert first == characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST)
+    changed = tmp_path / "changed.spice"
+    changed.write_text(NETLIST.read_text() + "* one more line\n")
+    assert characterise.inputs_digest(CELL.name, TYPICAL.name, changed) != first
+    assert characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST, slews=(0.15,)) != first
+    assert characterise.inputs_digest(CELL.name, "slow_1p08V_3p00V_125C", NETLIST) != first
+
+
+def test_the_digest_follows_the_characteriser(monkeypatch, tmp_path):
+    first = characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST)
+    code = tmp_path / "idulc"
+    code.mkdir()
+    for name in characterise.CODE:
+        (tmp_path / name).write_text((cells.ROOT / name).read_text())
+    monkeypatch.setattr(cells, "ROOT", tmp_path)
+    assert characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST) == first
+    (tmp_path / "idulc" / "spice.py").write_text((tmp_path / "idulc" / "spice.py").read_text() + "\n")
+    assert characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST) != first
+
+
+def test_a_missing_input_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(cells, "ROOT", tmp_path)
+    with pytest.raises(CharacteriseError, match="an input of the characterisation is missing"):
+        characterise.inputs_digest(CELL.name, TYPICAL.name, NETLIST)
+
+
+def test_a_record_is_reused_only_with_its_digest(tmp_path):
+    record = tmp_path / "record.json"
+    assert characterise.reusable(record, "a") is None
+    record.write_text(json.dumps({"cell": "idulc_levelup_1", "inputs_sha256": "a"}))
+    assert characterise.reusable(record, "a")["cell"] == "idulc_levelup_1"
+    assert characterise.reusable(record, "b") is None
+    record.write_text("{garbled")
+    with pytest.raises(CharacteriseError, match="is not JSON"):
+        characterise.reusable(record, "a")
+
+
+def test_the_command_reuses_a_current_record_without_ngspice(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "no_ngspice_here"))
+    monkeypatch.setattr(characterise, "inputs_digest", lambda *arguments: "current")
+    record, out = tmp_path / "record.json", tmp_path / "char" / TYPICAL.name / f"{CELL.name}.json"
+    record.write_text(json.dumps({"cell": CELL.name, "inputs_sha256": "current"}))
+    assert characterise.main([CELL.name, TYPICAL.name, str(NETLIST), str(out), "--reuse", str(record)]) == 0
+    assert json.loads(out.read_text())["inputs_sha256"] == "current"
+    assert "reuses" in capsys.readouterr().out
+
+
+def test_the_command_runs_anew_where_the_record_is_stale(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(characterise, "inputs_digest", lambda *arguments: "current")
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: ran.append(arguments) or {"cell": CELL.name})
+    record, out = tmp_path / "record.json", tmp_path / "char" / TYPICAL.name / f"{CELL.name}.json"
+    record.write_text(json.dumps({"cell": CELL.name, "inputs_sha256": "stale"}))
+    assert characterise.main([CELL.name, TYPICAL.name, str(NETLIST), str(out), "--reuse", str(record)]) == 0
+    assert len(ran) == 1 and json.loads(out.read_text()) == {"cell": CELL.name, "inputs_sha256": "current"}
+
+
+def test_a_garbled_command_line_fails():
+    assert characterise.main([CELL.name, TYPICAL.name, str(NETLIST), "out.json", "--keep", "record.json"]) == 2

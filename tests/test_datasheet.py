@@ -14,6 +14,7 @@ import pytest
 from idulc import cells, datasheet
 from idulc.datasheet import DatasheetError
 
+ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 UP    = datasheet.SHEETS["idulc_levelup_1"]
 DOWN  = datasheet.SHEETS["idulc_leveldown_1"]
@@ -41,6 +42,23 @@ def points(sheet):
         for temp in (-40, 125):
             found.append((f"{slow.name}_vddh{vddh}_temp{temp}", "ss", slow.vddl, vddh, temp))
     return found
+
+
+class Recorded:
+    """Results kept as one JSON file a cell, bench and point, in place of a signoff run."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def results(self, cell, bench):
+        found = {}
+        for path in sorted((self.folder / cell / bench).glob("*.json")):
+            try:
+                result = json.loads(path.read_text())
+                found[result["point"]] = result
+            except (ValueError, KeyError, TypeError) as error:
+                raise datasheet.DatasheetError(f"{path}: not a bench result ({error!r})") from None
+        return found
 
 
 def results(folder, sheet=UP, scale=1.0):
@@ -81,7 +99,7 @@ def edit(path, change):
 
 def sheet_text(tmp_path, sheet, spec=None, scale=2.0):
     folder = results(tmp_path / "bench", sheet, scale)
-    return datasheet.write(sheet, folder, libs(tmp_path, sheet), "a test run", spec or datasheet.limits())
+    return datasheet.write(sheet, Recorded(folder), libs(tmp_path, sheet), "a test run", spec or datasheet.limits())
 
 
 # ----------------------------------------------------------------------------
@@ -89,8 +107,8 @@ def sheet_text(tmp_path, sheet, spec=None, scale=2.0):
 # ----------------------------------------------------------------------------
 
 def test_sheet_prints_both_cells_and_limits(tmp_path):
-    text = datasheet.write(UP, results(tmp_path / "bench", UP, 2.0), libs(tmp_path), "a test run", datasheet.limits())
-    assert "Every figure of this page was made by a test run." in text
+    text = datasheet.write(UP, Recorded(results(tmp_path / "bench", UP, 2.0)), libs(tmp_path), "a test run", datasheet.limits())
+    assert "Every figure of idulc_levelup_1 on this page was made by a test run." in text
     assert "     - Rise\n     - sg13g2_LevelUp rise\n     - Fall" in text
     assert "     - 400\n     - 800\n     - 420\n     - 840\n     - at most 740" in text
     assert "     - at most 1800" in text
@@ -135,7 +153,7 @@ def test_missing_or_garbled_result_fails(tmp_path, damage):
     else:
         shutil.rmtree(folder / UP.kit)
     with pytest.raises(DatasheetError):
-        datasheet.write(UP, folder, libs(tmp_path), "a test run", datasheet.limits())
+        datasheet.write(UP, Recorded(folder), libs(tmp_path), "a test run", datasheet.limits())
 
 
 @pytest.mark.parametrize("lib", ["no_unit.lib", "no_pin.lib", "absent.lib", "result.json"])
@@ -213,7 +231,7 @@ def test_leveldown_sheet_ignores_points_it_does_not_run(tmp_path):
     folder = results(tmp_path / "bench", DOWN)
     extra = folder / DOWN.cell / DOWN.transient / "slow_1p08V_3p00V_125C_vddh3p6_temp125.json"
     shutil.copy(folder / DOWN.cell / DOWN.transient / "slow_1p08V_3p00V_125C.json", extra)
-    text = datasheet.write(DOWN, folder, libs(tmp_path, DOWN), "a test run", datasheet.limits())
+    text = datasheet.write(DOWN, Recorded(folder), libs(tmp_path, DOWN), "a test run", datasheet.limits())
     assert "   * - ss," not in text
 
 
@@ -240,7 +258,7 @@ def test_leveldown_missing_or_garbled_result_fails(tmp_path, damage):
     else:
         edit(transient, lambda one: one.pop("point"))
     with pytest.raises(DatasheetError):
-        datasheet.write(DOWN, folder, libs(tmp_path, DOWN), "a test run", datasheet.limits())
+        datasheet.write(DOWN, Recorded(folder), libs(tmp_path, DOWN), "a test run", datasheet.limits())
 
 
 @pytest.mark.parametrize("fall", [400, 440])
@@ -341,7 +359,7 @@ def test_power_sequencing_ignores_the_kit(tmp_path, sheet):
     place = folder / sheet.kit / sheet.sequencing.bench
     place.mkdir(parents=True)
     (place / f"{TYPICAL}.json").write_text("{ not json")
-    text = datasheet.write(sheet, folder, libs(tmp_path, sheet), "a test run", datasheet.limits())
+    text = datasheet.write(sheet, Recorded(folder), libs(tmp_path, sheet), "a test run", datasheet.limits())
     assert "is not run on this bench, because the deck names the internal nodes" in text
 
 
@@ -368,7 +386,7 @@ def test_power_sequencing_missing_or_garbled_result_fails(tmp_path, sheet, damag
     else:
         target.write_text('{"point": "slow_1p08V_3p00V_125C", ')
     with pytest.raises(DatasheetError):
-        datasheet.write(sheet, folder, libs(tmp_path, sheet), "a test run", datasheet.limits())
+        datasheet.write(sheet, Recorded(folder), libs(tmp_path, sheet), "a test run", datasheet.limits())
 
 
 @pytest.mark.parametrize("sheet", [UP, DOWN], ids=lambda sheet: sheet.cell)
@@ -414,7 +432,7 @@ def universal_inputs(tmp_path):
 
 def universal_text(tmp_path, spec=None):
     folder, paths = universal_inputs(tmp_path)
-    return datasheet.write(UNIVERSAL, folder, paths, "a test run", spec or datasheet.limits())
+    return datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", spec or datasheet.limits())
 
 
 def row(*cells_of_row):
@@ -449,7 +467,7 @@ def test_universal_capacitance_of_each_corner_in_its_column(tmp_path):
     folder, paths = universal_inputs(tmp_path)
     slow = next(path for path in paths if SLOW in path)
     Path(slow).write_text(Path(slow).read_text().replace("0.00664", "0.00712"))
-    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    text = datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", datasheet.limits())
     assert row("YH", "output", "pad", "VDDH", "6.6", "7.1", "6.6") in text
 
 
@@ -474,7 +492,7 @@ def test_universal_names_the_slowest_edge_in_either_order(tmp_path, point, edge,
     folder, paths = universal_inputs(tmp_path)
     edit(folder / UNIVERSAL.cell / UNIVERSAL.transient / f"{point}.json",
          lambda one: one["figures"].update({f"yh_{edge}_ps": value}))
-    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    text = datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", datasheet.limits())
     assert f"The slowest edge of YH is {label}, the worst supply case of the table." in text
 
 
@@ -503,7 +521,7 @@ def test_universal_ignores_a_worst_point_that_no_row_names(tmp_path):
     place = folder / UNIVERSAL.cell / UNIVERSAL.transient
     stale = json.loads((place / f"{WORST[2]}.json").read_text()) | {"point": f"{SLOW}_vddh3p0_temp125", "vddh": 3.0}
     (place / f"{SLOW}_vddh3p0_temp125.json").write_text(json.dumps(stale))
-    text = datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+    text = datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", datasheet.limits())
     assert "ss, 1.08 V, 3 V, 125 C" not in text
 
 
@@ -573,7 +591,7 @@ def test_universal_missing_or_garbled_result_fails(tmp_path, damage):
         shutil.copy(transient / f"{WORST[2]}.json", transient / f"{SLOW}_vddh3p6_temp125_again.json")
         edit(transient / f"{SLOW}_vddh3p6_temp125_again.json", lambda one: one.update(point=f"{SLOW}_again"))
     with pytest.raises(DatasheetError):
-        datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+        datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", datasheet.limits())
 
 
 @pytest.mark.parametrize("old, new", [
@@ -590,7 +608,7 @@ def test_universal_liberty_unlike_the_cell_table_fails(tmp_path, old, new):
     assert old in Path(fast).read_text()
     Path(fast).write_text(Path(fast).read_text().replace(old, new))
     with pytest.raises(DatasheetError):
-        datasheet.write(UNIVERSAL, folder, paths, "a test run", datasheet.limits())
+        datasheet.write(UNIVERSAL, Recorded(folder), paths, "a test run", datasheet.limits())
 
 
 @pytest.mark.parametrize("row_name", ["universal_1_transient.yh_rise_ps", "universal_1_modes.up_yl_pct",
@@ -612,3 +630,45 @@ def test_select_code_follows_the_cell_table():
             datasheet.select_rows(dataclasses.replace(cell, function={"YH": "AL", "YL": function}))
     with pytest.raises(DatasheetError, match="converts"):
         datasheet.select_rows(dataclasses.replace(cell, function={"YH": "AL", "YL": "AH & S1 & !S0"}))
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the committed pages
+# ----------------------------------------------------------------------------
+
+def pages(tmp_path):
+    """Two copies of the committed datasheets, as committed and as generated."""
+    committed, generated = tmp_path / "committed", tmp_path / "generated"
+    for folder in (committed, generated):
+        shutil.copytree(ROOT / "doc" / "datasheets", folder)
+    return committed, generated
+
+
+def test_equal_pages_compare_clean(tmp_path):
+    assert datasheet.compare(*pages(tmp_path)) == []
+
+
+def test_a_stale_figure_fails_the_comparison(tmp_path, capsys):
+    committed, generated = pages(tmp_path)
+    page = committed / "idulc_universal_1.rst"
+    text = page.read_text()
+    figure = re.search(r"(?m)^     - (\d+\.\d\d)$", text)
+    stale = f"{float(figure[1]) + 0.01:.2f}"
+    page.write_text(text[:figure.start(1)] + stale + text[figure.end(1):])
+    found = datasheet.compare(committed, generated)
+    assert len(found) == 1 and found[0].startswith("idulc_universal_1.rst, line ") and stale in found[0]
+    assert datasheet.main(["--compare", str(committed), str(generated)]) == 1
+    assert "1 lines differ" in capsys.readouterr().out
+
+
+def test_a_page_missing_on_either_side_fails(tmp_path):
+    committed, generated = pages(tmp_path)
+    (committed / "idulc_leveldown_1.rst").unlink()
+    (generated / "idulc_levelup_1.rst").unlink()
+    assert datasheet.compare(committed, generated) == ["idulc_leveldown_1.rst: no such committed datasheet",
+                                                       "idulc_levelup_1.rst: committed, but no longer generated"]
+
+
+def test_nothing_generated_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no datasheet in"):
+        datasheet.compare(ROOT / "doc" / "datasheets", tmp_path)

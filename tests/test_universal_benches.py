@@ -6,8 +6,8 @@
 # expected cases are written here from the architecture, section 4.3, and
 # the deck is checked against them, so that neither the deck's case list nor
 # its arithmetic is taken on trust. Each run of ngspice checks several
-# things at once, because every run of the power sequencing deck costs some
-# seconds of its control section alone.
+# things at once, because every run of a deck costs a second or more, most
+# of it in the control section.
 
 import ast
 import itertools
@@ -181,17 +181,19 @@ def wave(words, node, level):
 # Runs
 # ----------------------------------------------------------------------------
 
-def output(bench_name, cell_file, tmp_path, parameters):
+def output(bench_name, cell_file, tmp_path, parameters, lines=()):
     """ngspice's output of the deck at the typical corner on the stand-in CELL_FILE.
 
-    The stand-ins run on ngspice's default solver. KLU, which the decks
-    choose for the cell's transistors, stops the power sequencing deck on
-    the stand-in's steep behavioural switches with a time step too small,
-    and the default solver does not. The option follows the deck's own, so
-    that it takes its place.
+    PARAMETERS and any further netlist LINES go into a file of their own
+    beside the stand-in. The stand-ins run on ngspice's default solver.
+    KLU, which the decks choose for the cell's transistors, stops the power
+    sequencing deck on the stand-in's steep behavioural switches with a time
+    step too small, and the default solver does not. The option follows the
+    deck's own, so that it takes its place.
     """
     values = tmp_path / "parameters.spice"
-    values.write_text(".param " + " ".join(f"{name}={value!r}" for name, value in parameters.items()) + "\n")
+    values.write_text("\n".join([".param " + " ".join(f"{name}={value!r}" for name, value in parameters.items()),
+                                 *lines]) + "\n")
     text = spice.compose(TYPICAL, deck_text(bench_name), [values, case(cell_file)])
     chosen = re.findall(r"(?m)^\.options klu.*\n", text)
     assert len(chosen) == 1, chosen
@@ -433,35 +435,41 @@ POWER_UP_QUIET = {"lift_fast": 0, "lift_high": 0, "lift_slow": 0, "droop_fast": 
 HELD_NA, KEPT_NA = 3.3, 1.2
 
 
-def power_up_hand(changes):
+def power_up_hand(changes, loads=None):
     """The power sequencing figures of the stand-in with CHANGES, case by case from its design.
 
     With VDDL off, up_high is lifted after a fast VDDH ramp alone, and up_x
     is high after VDDL falls in up mode with AL high. With VDDH off,
     down_x is high after VDDH falls in down mode with AH high. upb and
     up_ab put VDDL plus the larger of lv_dip and lv_rise across a gate pair.
+    LOADS, in nA by input, are drawn from the supply of each input that the
+    case sets high.
     """
     shares = POWER_UP_QUIET | changes
+    loads = dict.fromkeys(("al", "ah", "s0", "s1"), 0) | (loads or {})
     yh_low, yh_high, yl_zero, yl_rail, held, kept, static = [], [], [], [], [], [], []
     for name, (vddl, vddh, code, al, ah, pull) in power_up_cases().items():
         group = power_up_group(name)
+        s1, s0 = CODES[code]
+        from_vddl = al * loads["al"] + s0 * loads["s0"] + s1 * loads["s1"]
+        from_vddh = ah * loads["ah"]
         if group == "vddl_off":
             state = "fast" if vddh == "up fast" else "high" if (code, al) == ("up", 1) else "slow"
             if pull == "low":
                 yh_low.append(shares[f"lift_{state}"])
             else:
                 yh_high.append(1 - shares[f"droop_{state}"])
-            held.append(shares["held_high_na" if state == "high" else "held_low_na"])
+            held.append(shares["held_high_na" if state == "high" else "held_low_na"] + from_vddh)
         elif group == "vddh_off":
             x_high = code == "down" and ah == 1
-            kept.append(shares["kept_high_na" if x_high else "kept_low_na"])
+            kept.append(shares["kept_high_na" if x_high else "kept_low_na"] + from_vddl)
             if code == "down":
                 level = 1 - shares["yl_gap"] if x_high else shares["yl_low"]
                 yl_rail.append(min(level, 1 - level))
             else:
                 yl_zero.append(shares["yl_up" if code == "up" else "yl_block"])
         else:
-            static.append(shares["input_high_na" if al else "input_low_na"])
+            static.append(shares["input_high_na" if al else "input_low_na"] + from_vddl + from_vddh)
     return {"vddl_off_yh_pulled_low_pct":     100 * max(yh_low),
             "vddl_off_yh_pulled_high_pct":    100 * min(yh_high),
             "vddh_off_yl_pct":                100 * max(yl_zero),
@@ -472,8 +480,14 @@ def power_up_hand(changes):
             OVERDRIVE:                        max(shares["lv_dip"], shares["lv_rise"])}
 
 
-def power_up(tmp_path, **changes):
-    text = output(POWER_UP, "universal_power_up_cell.spice", tmp_path, POWER_UP_QUIET | changes)
+def power_up(tmp_path, loads=None, **changes):
+    """The figures of the stand-in with CHANGES, each input drawing its current of LOADS in nA to VSS.
+
+    A load hangs on the deck's own net of the input, so that it draws
+    through the follower that ties the input, whatever its level.
+    """
+    lines = [f"ILOAD{pin.upper()}  {pin}  0  {value}n" for pin, value in (loads or {}).items()]
+    text = output(POWER_UP, "universal_power_up_cell.spice", tmp_path, POWER_UP_QUIET | changes, lines)
     return spice.figures(text, POWER_UP_FIGURES, 25.0)
 
 
@@ -497,7 +511,9 @@ def power_up_past_limits():
 # Unequal cases in both orders. Each gives the worst lift, droop, YL share
 # and current to another state than the other, and the larger gate voltage
 # to another lv net. In the second, each row's figure lies just past its
-# limit.
+# limit. In the first, each input draws a current of its own, in nA, which
+# must count to the supply of the input where the case sets it high and to
+# no supply where it sets it low.
 POWER_UP_ORDERS = {
     "first":  {"lift_fast": 0.03, "lift_high": 0.02, "lift_slow": 0.01, "droop_fast": 0.035,
                "droop_slow": 0.015, "yl_block": 0.02, "yl_up": 0.01, "yl_gap": 0.03, "yl_low": 0.01,
@@ -505,6 +521,7 @@ POWER_UP_ORDERS = {
                "input_high_na": 20, "input_low_na": 10, "lv_dip": 0.03, "lv_rise": 0.02},
     "second": power_up_past_limits(),
 }
+POWER_UP_LOADS = {"first": {"al": 0.4, "ah": 0.8, "s0": 0.1, "s1": 0.2}, "second": {}}
 
 # Changes just within the deck's two 1 mV bounds, which must leave the
 # figures alone. In the first order step3 moves by 0.99 mV in the last 1 ms,
@@ -526,12 +543,57 @@ def test_power_up_deck_watches_every_internal_net_of_the_schematic_and_compares_
     assert deck_list(text, "latches") == ["up_high", "down_high", "up_x", "down_x"]
 
 
+def power_up_blocks(text):
+    """{case: {element name in lower case: words after the name}} of the netlist block of each case.
+
+    The control section takes the cases in the order of its list cases, and
+    the netlist keeps the block of the case whose place in that list is run.
+    """
+    names = deck_list(text, "cases")
+    netlist = re.sub(r"\n\+", " ", text.split(".control")[0])
+    blocks = re.findall(r"(?ms)^\.if \(run == (\d+)\)$(.*?)^\.endif$", netlist)
+    assert [int(number) for number, _ in blocks] == list(range(1, len(names) + 1))
+    found = {}
+    for name, (_, body) in zip(names, blocks):
+        lines = [line.split() for line in body.split("\n") if line.strip() and line[0] not in "*."]
+        found[name] = {words[0].lower(): words[1:] for words in lines}
+    return found
+
+
+def check_power_up_case(parts, name, vddl, vddh, code, al, ah, pull):
+    """Assert the supply waves, select code, inputs and pull of YH in the block PARTS of case NAME.
+
+    Each input follows its supply with a gain of 1 where the case sets it
+    high and of 0 where it sets it low, and a pull to VDDH hangs on a
+    follower of VDDH, so that the VDDH source carries the cell's current
+    alone.
+    """
+    parts = dict(parts)
+    s1, s0 = CODES[code]
+    assert wave(parts.pop("vddl"), "vddl", "vdd") == vddl, name
+    assert wave(parts.pop("vddh"), "vddh", "vddh") == vddh, name
+    for pin, supply, level in (("al", "vddl", al), ("ah", "vddh", ah), ("s0", "vddl", s0), ("s1", "vddl", s1)):
+        assert parts.pop(f"e{pin}") == [pin, "0", supply, "0", str(level)], f"{name} {pin}"
+    if pull == "low":
+        assert parts == {"rpull": ["yh", "0", "100k"]}, name
+    else:
+        assert parts == {"epull": ["pull", "0", "vddh", "0", "1"], "rpull": ["yh", "pull", "100k"]}, name
+
+
+def test_power_up_deck_holds_one_cell_on_the_nets_that_every_case_sets():
+    common = re.sub(r"(?ms)^\.if .*?^\.endif$", "", deck_text(POWER_UP))
+    assert instances(common) == {"cell": {"AL": "al", "AH": "ah", "S0": "s0", "S1": "s1", "YH": "yh", "YL": "yl",
+                                          "VDDL": "vddl", "VDDH": "vddh", "VSS": "0", "VBB": "vbb"}}
+    parts = elements(common)
+    assert sorted(parts) == ["vbb", "vmark"]
+    assert parts["vbb"] == ["vbb", "0", "{vbb}"]
+
+
 def test_power_up_deck_holds_every_power_sequencing_case_as_its_name_says():
-    text = deck_text(POWER_UP)
-    assert sorted(deck_list(text, "cases")) == sorted(power_up_cases())
-    assert sorted(instances(text)) == sorted(power_up_cases())
+    blocks = power_up_blocks(deck_text(POWER_UP))
+    assert sorted(blocks) == sorted(power_up_cases())
     for name, wiring in power_up_cases().items():
-        check_case(text, name, *wiring)
+        check_power_up_case(blocks[name], name, *wiring)
 
 
 def test_power_up_deck_reads_each_figure_from_its_cases():
@@ -550,24 +612,17 @@ def test_power_up_deck_reads_each_figure_from_its_cases():
     assert sorted(deck_list(text, "static")) == sorted(name for name in groups if groups[name] == "static")
 
 
-def test_power_up_deck_seeds_every_internal_node_of_every_case_at_the_operating_point_alone():
+def test_power_up_deck_seeds_every_internal_node_at_the_operating_point_alone():
     text = "\n".join(line for line in deck_text(POWER_UP).split("\n") if not line.startswith("*"))
     text = re.sub(r"\n\+", " ", text)
     guarded = re.search(r"(?ms)^\.if \(phase == 1\)$(.*?)^\.endif$", text)
     assert guarded, "the deck holds no .if (phase == 1) block"
     assert ".nodeset" not in text.replace(guarded[0], "")
     params = set(re.findall(r"\bseed_(\w+)=0\b", " ".join(re.findall(r"(?m)^\.param .*$", text))))
-    for name in deck_list(text, "cases"):
-        for node in deck_list(text, "watched"):
-            assert f"{node}_{name}" in params, f"{name} {node}"
-            assert f"v(x{name}.{node})={{seed_{node}_{name}}}" in guarded[1], f"{name} {node}"
-
-
-def test_power_up_deck_pulls_yh_high_on_a_follower_of_vddh():
-    parts = elements(deck_text(POWER_UP))
-    for name, (*_, pull) in power_up_cases().items():
-        if pull == "high":
-            assert f"epull{name}" in parts, name
+    watched = deck_list(text, "watched")
+    assert params == set(watched)
+    for node in watched:
+        assert f"v(xcell.{node})={{seed_{node}}}" in guarded[1], node
 
 
 def test_power_up_deck_takes_every_gate_pair_of_the_lv_devices():
@@ -586,9 +641,9 @@ def test_power_up_deck_takes_every_gate_pair_of_the_lv_devices():
 
 @pytest.mark.parametrize("order", POWER_UP_ORDERS)
 def test_power_up_figures_take_the_worst_case_in_either_order(order, tmp_path):
-    shares = POWER_UP_ORDERS[order]
-    figures = power_up(tmp_path, **shares, **WITHIN[order])
-    assert figures == pytest.approx(power_up_hand(shares), rel=1e-5, abs=1e-9)
+    shares, loads = POWER_UP_ORDERS[order], POWER_UP_LOADS[order]
+    figures = power_up(tmp_path, loads, **shares, **WITHIN[order])
+    assert figures == pytest.approx(power_up_hand(shares, loads), rel=1e-5, abs=1e-9)
     if order == "second":
         for name in ROW_FIGURES:
             assert figures[name] == pytest.approx(past(POWER_UP, name, 1.002), rel=1e-5), name
@@ -617,9 +672,10 @@ def power_up_moving(tmp_path, **moves):
 
 def test_power_up_nodes_that_keep_moving_just_past_1_mv_a_ms_print_no_figure(tmp_path):
     text = power_up_moving(tmp_path, move_yh=1.01, move_step3=1.01)
-    assert transients(text) == 4 and "not settled after 4 transients" in text
-    assert "power_up: yh_hufl moves by" in text and "power_up: xhufl.step3 moves by" in text
-    assert "yl_hufl moves by" not in text
+    assert transients(text) == 4 * len(power_up_cases())
+    assert "power_up: hufl not settled after 4 transients" in text
+    assert "power_up: hufl yh moves by" in text and "power_up: hufl step3 moves by" in text
+    assert "hufl yl moves by" not in text
     with pytest.raises(SpiceError, match="printed no figure vddl_off_yh_pulled_low_pct"):
         spice.figures(text, POWER_UP_FIGURES, 25.0)
 

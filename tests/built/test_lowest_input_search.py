@@ -13,16 +13,14 @@ must agree with the sweep's figure within one sweep step of 10 mV plus that
 2 mV.
 """
 
-import json
 import re
 from pathlib import Path
 
 from bisection import bisect, full_swing
-from idulc import cells, spice
+from idulc import cells, results, spice
 
 ROOT       = Path(__file__).resolve().parent.parent.parent
 DECK       = ROOT / "tests" / "cases" / "bench" / "one_input.sp"
-RESULT     = ROOT / "build" / "bench" / "idulc_leveldown_1" / "leveldown_1_lowest_input" / "typ_1p20V_3p30V_25C.json"
 NETLIST    = ROOT / "build" / "extracted" / "idulc_leveldown_1.spice"
 TYPICAL    = "typ_1p20V_3p30V_25C"
 HIGHEST    = cells.corner(TYPICAL).vddh
@@ -47,15 +45,13 @@ def works(level, folder):
 
 
 def test_bisection_agrees_with_the_sweep(tmp_path):
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
-    swept = json.loads(RESULT.read_text())["figures"]["input_v"]
+    swept = results.one("leveldown_1_lowest_input", "typ_1p20V_3p30V_25C")["figures"]["input_v"]
     failing, working = bisect(lambda level: works(level, tmp_path), FAILING, HIGHEST, RESOLUTION)
     print(f"sweep {swept:.3f} V, bisection {failing:.4f} V fails and {working:.4f} V works")
     assert abs(working - swept) <= SWEEP_STEP + RESOLUTION
 
 
 def test_one_run_agrees_at_the_sweep_figure_and_a_step_below(tmp_path):
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
-    swept = json.loads(RESULT.read_text())["figures"]["input_v"]
+    swept = results.one("leveldown_1_lowest_input", "typ_1p20V_3p30V_25C")["figures"]["input_v"]
     assert works(swept, tmp_path)
     assert not works(round(swept - SWEEP_STEP, 3), tmp_path)

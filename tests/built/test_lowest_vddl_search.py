@@ -12,15 +12,13 @@ extracted netlist, and must agree with the sweep's figure within one sweep
 step of 10 mV plus that 2 mV.
 """
 
-import json
 from pathlib import Path
 
 from bisection import bisect, full_swing
-from idulc import cells, spice
+from idulc import cells, results, spice
 
 ROOT       = Path(__file__).resolve().parent.parent.parent
 DECK       = ROOT / "tests" / "cases" / "bench" / "one_vddl.sp"
-RESULT     = ROOT / "build" / "bench" / "idulc_levelup_1" / "levelup_1_lowest_vddl" / "typ_1p20V_3p30V_25C.json"
 NETLIST    = ROOT / "build" / "extracted" / "idulc_levelup_1.spice"
 TYPICAL    = "typ_1p20V_3p30V_25C"
 HIGHEST    = cells.corner(TYPICAL).vddl
@@ -38,15 +36,13 @@ def works(vddl, folder):
 
 
 def test_bisection_agrees_with_the_sweep(tmp_path):
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
-    swept = json.loads(RESULT.read_text())["figures"]["vddl_v"]
+    swept = results.one("levelup_1_lowest_vddl", "typ_1p20V_3p30V_25C")["figures"]["vddl_v"]
     failing, working = bisect(lambda vddl: works(vddl, tmp_path), FAILING, HIGHEST, RESOLUTION)
     print(f"sweep {swept:.3f} V, bisection {failing:.4f} V fails and {working:.4f} V works")
     assert abs(working - swept) <= SWEEP_STEP + RESOLUTION
 
 
 def test_one_run_agrees_at_the_sweep_figure_and_a_step_below(tmp_path):
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
-    swept = json.loads(RESULT.read_text())["figures"]["vddl_v"]
+    swept = results.one("levelup_1_lowest_vddl", "typ_1p20V_3p30V_25C")["figures"]["vddl_v"]
     assert works(swept, tmp_path)
     assert not works(round(swept - SWEEP_STEP, 3), tmp_path)

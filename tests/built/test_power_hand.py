@@ -10,20 +10,16 @@ change is 0.3 % for idulc_levelup_1 and 14 % for the kit's cell, so only the
 project's cell is held, within 5 %, which still catches a factor of 2.
 """
 
-import json
-from pathlib import Path
-
 import pytest
 
-ROOT      = Path(__file__).resolve().parent.parent.parent
-RESULT    = ROOT / "build" / "bench" / "idulc_levelup_1" / "levelup_1_transient" / "typ_1p20V_3p30V_25C.json"
+from idulc import results
+
 FREQUENCY = 100e6
 TOLERANCE = 0.05
 
 
 def result():
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
-    return json.loads(RESULT.read_text())
+    return results.one("levelup_1_transient", "typ_1p20V_3p30V_25C")
 
 
 def load_power_uw(farads, vddh):

@@ -24,15 +24,13 @@ factor of 2. Each current must be at least 50 pA, fifty times that 1 pA, so
 that the agreement is not one of two values lost in the solver's tolerance.
 """
 
-import json
 from pathlib import Path
 
 import pytest
 
-from idulc import cells, spice
+from idulc import cells, results, spice
 
 ROOT      = Path(__file__).resolve().parent.parent.parent
-RESULTS   = ROOT / "build" / "bench" / "idulc_levelup_1" / "levelup_1_power_up"
 NETLIST   = ROOT / "build" / "extracted" / "idulc_levelup_1.spice"
 DECK      = ROOT / "tests" / "cases" / "bench" / "power_up_levelup_static.sp"
 CORNERS   = ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"]
@@ -42,12 +40,8 @@ FLOOR_NA  = 0.05
 
 
 def bench_figures(corner):
-    """The figures of the power sequencing bench at CORNER, which must be newer than the netlist."""
-    result = RESULTS / f"{corner}.json"
-    assert result.is_file(), f"{result} is missing: run make benches"
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
-    assert result.stat().st_mtime >= NETLIST.stat().st_mtime, f"{result} is older than {NETLIST}: run make benches"
-    record = json.loads(result.read_text())
+    """The figures of the power sequencing bench at CORNER, from signoff's run."""
+    record = results.one("levelup_1_power_up", corner)
     assert (record["cell"], record["point"], record["corner"]) == ("idulc_levelup_1", corner, corner)
     return record["figures"]
 

@@ -42,18 +42,16 @@ from AL for 1.5 ns exceeds.
 """
 
 import ast
-import json
 import os
 import re
 from pathlib import Path
 
-from idulc import cells
+from idulc import cells, results
 
 ROOT      = Path(__file__).resolve().parent.parent.parent
 CELL      = "idulc_universal_1"
 BENCH     = "universal_1_mode_change"
 CORNER    = "slow_1p08V_3p00V_125C"
-RESULT    = ROOT / "build" / "bench" / CELL / BENCH / f"{CORNER}.json"
 NETLIST   = ROOT / "build" / "extracted" / f"{CELL}.spice"
 SCHEMATIC = ROOT / "cells" / CELL / "schematic.py"
 MODELS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -68,11 +66,9 @@ FACTOR     = 1.4
 # ----------------------------------------------------------------------------
 
 def bench_figures():
-    """The mode-change figures at the slow corner, which must be newer than the netlist."""
-    assert RESULT.is_file(), f"{RESULT} is missing: run make benches"
+    """The mode-change figures at the slow corner, from signoff's run."""
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
-    assert RESULT.stat().st_mtime >= NETLIST.stat().st_mtime, f"{RESULT} is older than {NETLIST}: run make benches"
-    record = json.loads(RESULT.read_text())
+    record = results.one(BENCH, CORNER)
     assert (record["cell"], record["bench"], record["corner"]) == (CELL, BENCH, CORNER)
     return record["figures"]
 

@@ -4,24 +4,16 @@
 # The limits of the idulc Library Description, section 5.4, on what a mode
 # change draws from the input whose switch it opens, at every corner.
 
-import json
-from pathlib import Path
-
 import pytest
 
-from idulc import bench, cells
+from idulc import bench, cells, results
 
-ROOT   = Path(__file__).resolve().parent.parent.parent
-CELL   = "idulc_universal_1"
 BENCH  = "universal_1_mode_change"
-FOLDER = ROOT / "build" / "bench" / CELL / BENCH
 LIMITS = {key.split(".")[1]: limit for key, limit in bench.OWN_LIMITS.items() if key.startswith(f"{BENCH}.")}
 
 
 def figures(corner):
-    path = FOLDER / f"{corner}.json"
-    assert path.is_file(), f"{path} is missing; run make benches"
-    return json.loads(path.read_text())["figures"]
+    return results.one(BENCH, corner)["figures"]
 
 
 def test_every_switch_off_figure_has_a_limit():

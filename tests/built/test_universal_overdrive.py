@@ -8,8 +8,8 @@ voltage between the gate of an sg13_lv device and any other terminal of it,
 over the whole transient of every case, less VDDL. Its cases include VDDL
 ramped up after VDDH is up, in 1 us and in 1 ms (design review, R2). No
 specification row reads the figure, so this test judges it at each sign-off
-corner on the extracted netlist, from the results that `make benches`
-wrote.
+corner on the extracted netlist, from the run of `signoff run
+signoff/central.toml`.
 
 The figure must be at most MARGIN_V. The margin passes the 2 mV to 21 mV
 that a supply ramp coupled onto a node in the first runs, on the schematic
@@ -22,13 +22,13 @@ at VSS sees VDDL itself, so a lower figure means that the bench read no
 device.
 """
 
-import json
 from pathlib import Path
 
 import pytest
 
+from idulc import results
+
 ROOT     = Path(__file__).resolve().parent.parent.parent
-RESULTS  = ROOT / "build" / "bench" / "idulc_universal_1" / "universal_1_power_up"
 NETLIST  = ROOT / "build" / "extracted" / "idulc_universal_1.spice"
 CORNERS  = ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"]
 FIGURE   = "lv_gate_overdrive_v"
@@ -37,14 +37,9 @@ FLOOR_V  = -1e-3
 
 
 def bench_figure(corner):
-    """The figure of the power sequencing bench at CORNER, which must be newer than the netlist."""
-    result = RESULTS / f"{corner}.json"
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make build"
-    assert result.is_file(), f"{result} is missing: run make benches"
-    assert result.stat().st_mtime >= NETLIST.stat().st_mtime, f"{result} is older than {NETLIST}: run make benches"
-    record = json.loads(result.read_text())
+    """The figure of the power sequencing bench at CORNER, from signoff's run."""
+    record = results.one("universal_1_power_up", corner)
     assert (record["cell"], record["point"], record["corner"]) == ("idulc_universal_1", corner, corner)
-    assert record["netlist"] == "build/extracted/idulc_universal_1.spice"
     return record["figures"][FIGURE]
 
 

@@ -36,8 +36,10 @@ The two commands below do all set-up, including the Python environments in .venv
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell built so far into build/, runs the benches, and refreshes the committed views in lef/, cdl/, lib/, verilog/ and doc/datasheets/ |
-| `make test` | runs the tests, builds into build/ from the sources, checks pin access on every LEF and oxides on every netlist just built, runs the benches and the tests that read them, places and routes the central block in OpenROAD, and runs `signoff run signoff/central.toml` on what it has just built |
+| `make` | builds every view of every cell built so far into build/, refreshes the committed views in lef/, cdl/, lib/ and verilog/ and the characterisation records in lib/characterisation/, runs the benches through signoff's spec check, and writes doc/datasheets/ from that run |
+| `make test` | runs the tests, builds into build/ from the sources, checks pin access on every LEF and oxides on every netlist just built, places and routes the central block in OpenROAD, runs `signoff run signoff/central.toml` on what it has just built, runs the tests that read that run, compares the committed datasheets with ones generated from it, and prints the seconds of every ngspice run |
+
+A third command, `make kit`, runs the kit's sg13g2_LevelUp and sg13g2_LevelDown core on the project's bench decks and writes their figures into the committed report studies/kit_cells/figures.csv. It runs outside CI, because those figures depend only on the kit and the decks. CI simulates one typical point of each kit cell again and fails where it differs from the report by more than 1 %.
 
 ## 3 Sign-off
 
