@@ -8,6 +8,10 @@ idulc_leveldown_1 lowest input level
 * from 0 V to that level while VDDL and VDDH hold the corner's values. The
 * sweep runs down from the corner's VDDH in 10 mV steps and stops at the
 * first level that fails, so every level from VDDH down to input_v works.
+*
+* The run takes 50 to 95 s at one point, because the sweep tries some 190
+* levels between VDDH and about 1.5 V. Each level must be tried, since one
+* that failed above a working level would otherwise go unseen.
 
 .param vdd=1.2 vddh=3.3 vbb=0
 .param input_level=3.3
