@@ -1788,3 +1788,53 @@ without a layout. ``tests/test_block.py`` tests the include and the merge.
 The ``[routed]`` section of ``signoff/central.toml`` names the block's ODB
 and merged layout. signoff's routed check confirms that the block uses each
 central cell as now drawn and runs the kit's DRC and LVS on it.
+
+8.5 Continuous integration
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` installs what the project uses, calls ``make test`` and prints
+the time of each stage, the seconds of every ngspice run of the spec check
+and the pending list. Each simulation runs once in a run. signoff's spec
+check runs the benches of the idulc cells, and the tests of what was built
+and the datasheet comparison read its run. The kit's cells run outside CI
+(section 6.3), and a characterisation record is used again while its
+inputs are unchanged (section 6.1). The stages of a clean clone of commit
+0b57776, run with an empty HOME under ``taskset -c 0,1``, took the seconds
+given below, beside the budgets of the architecture, section 10.
+
+.. list-table:: Stages of CI on two cores
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Stage
+     - Seconds
+     - Budget of the architecture
+   * - install
+     - 36
+     - 1 min
+   * - pytest
+     - 98
+     - 2 min
+   * - build, pin access and oxide checks
+     - 7
+     - 2 min, with the characterisation
+   * - central block
+     - 29
+     - 1 min
+   * - ``signoff run signoff/central.toml``
+     - 764
+     - 15 min
+   * - tests of what was built
+     - 82
+     - in the pytest budget
+   * - datasheet comparison
+     - 1
+     - none
+   * - total
+     - 1017
+     - 21 min for the central stages
+
+The spec check's 48 ngspice runs took 1118 s together in that run. A CI run
+in which a cell's inputs have changed characterises that cell at the three
+corners, which adds up to about 2200 CPU seconds for idulc_universal_1 and
+about 140 for each of the two drive-1 converters.
