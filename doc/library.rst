@@ -1826,7 +1826,7 @@ given below, beside the budgets of the architecture, section 10.
      - 15 min
    * - tests of what was built
      - 82
-     - in the pytest budget
+     - none
    * - datasheet comparison
      - 1
      - none
