@@ -441,12 +441,17 @@ def write_cell(out, document, source, templates):
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 
-def tables_of(arc, source):
-    """The delay and slew tables of ARC, checking its timing type."""
+def timing_type(arc, source):
+    """The timing type of ARC, combinational where it names none."""
     kind = arc.get("timing_type", "combinational")
     if kind not in TIMING_TYPES:
         raise LibertyError(f"{source}: the timing type {kind!r} is none of {', '.join(TIMING_TYPES)}")
-    return TIMING
+    return kind
+
+
+def energy(arc, source, edge):
+    """{supply: table} of ARC's energy on EDGE. A three-state arc carries none."""
+    return need(arc, source, edge) if timing_type(arc, source) == "combinational" else {}
 
 
 def write_arc(out, arc, source, pin, cell, templates):
@@ -462,18 +467,18 @@ def write_arc(out, arc, source, pin, cell, templates):
     out.open("timing ()")
     out.attribute("related_pin", f'"{related}"')
     out.attribute("timing_sense", need(arc, source, "timing_sense"))
-    out.attribute("timing_type", arc.get("timing_type", "combinational"))
+    out.attribute("timing_type", timing_type(arc, source))
     if when:
         out.attribute("when", f'"{when}"')
-    for kind in tables_of(arc, source):
+    for kind in TIMING:
         slews, loads, rows = _grid(arc, source, (f"{kind}_ns",), "ns")
         out.table(kind, templates[("delay", slews, loads)], slews, loads, rows)
     out.close()
 
-    # One internal_power group for each supply, where the arc has energy
-    if "rise_energy_pJ" not in arc and arc.get("timing_type", "combinational") != "combinational":
+    # One internal_power group for each supply. A three-state arc has none.
+    if timing_type(arc, source) != "combinational":
         return
-    rises, falls = need(arc, source, "rise_energy_pJ"), need(arc, source, "fall_energy_pJ")
+    rises, falls = energy(arc, source, "rise_energy_pJ"), energy(arc, source, "fall_energy_pJ")
     if set(rises) != set(falls) or not rises:
         raise LibertyError(f"{source}: the rise and fall energy tables name different supplies")
     for supply in SUPPLIES:
@@ -496,11 +501,11 @@ def templates_of(documents):
     for source, document in documents:
         for at, arc in enumerate(need(document, source, "arcs")):
             where = f"{source} arc {at}"
-            for kind in tables_of(arc, where):
+            for kind in TIMING:
                 slews, loads, _ = _grid(arc, where, (f"{kind}_ns",), "ns")
                 found.setdefault(("delay", slews, loads), None)
             for edge in ("rise_energy_pJ", "fall_energy_pJ"):
-                for supply in arc.get(edge, {}) if arc.get("timing_type", "combinational") != "combinational" else need(arc, where, edge):
+                for supply in energy(arc, where, edge):
                     slews, loads, _ = _grid(arc, where, (edge, supply), "pJ")
                     found.setdefault(("energy", slews, loads), None)
     named, counts = {}, {}

@@ -40,17 +40,26 @@ def block(text, opening):
     return text[start:at - 1]
 
 
-def stated(kind):
-    """The entry of KIND of the arc A to Y at the point, in ns."""
-    text = re.sub(r"/\*.*?\*/", "", LIB.read_text(), flags=re.S).replace("\\\n", " ")
-    output = block(block(text, f"cell ({CELL})"), "pin (Y)")
-    timing = block(output, "timing ()")
-    assert re.search(r'related_pin\s*:\s*"A"', timing), "the timing group of Y is not the arc from A"
-    table = block(timing, f"{kind} (")
+def liberty_text(path):
+    """The Liberty file at PATH without comments and line continuations."""
+    assert path.is_file(), f"{path} is missing; run make build"
+    return re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S).replace("\\\n", " ")
+
+
+def entry(table, slew, load):
+    """The value of a table's text at the index SLEW and LOAD."""
     slews = [float(word) for word in re.search(r'index_1\s*\("([^"]*)"', table)[1].split(",")]
     loads = [float(word) for word in re.search(r'index_2\s*\("([^"]*)"', table)[1].split(",")]
     rows = [[float(word) for word in row.split(",")] for row in re.findall(r'"([^"]*)"', table.split("values")[1])]
-    return rows[slews.index(SLEW_NS)][loads.index(LOAD_PF)]
+    return rows[slews.index(slew)][loads.index(load)]
+
+
+def stated(kind):
+    """The entry of KIND of the arc A to Y at the point, in ns."""
+    output = block(block(liberty_text(LIB), f"cell ({CELL})"), "pin (Y)")
+    timing = block(output, "timing ()")
+    assert re.search(r'related_pin\s*:\s*"A"', timing), "the timing group of Y is not the arc from A"
+    return entry(block(timing, f"{kind} ("), SLEW_NS, LOAD_PF)
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from idulc import cells, spice
-from test_liberty_point import block, crossing
+from test_liberty_point import block, crossing, entry, liberty_text
 
 ROOT      = Path(__file__).resolve().parent.parent.parent
 CELL      = "idulc_universal_1"
@@ -40,27 +40,18 @@ RELEASE_AT, END = 5e-9, 25e-9
 # Liberty
 # ----------------------------------------------------------------------------
 
-def liberty_text():
-    assert LIB.is_file(), f"{LIB} is missing; run make build"
-    return re.sub(r"/\*.*?\*/", "", LIB.read_text(), flags=re.S).replace("\\\n", " ")
-
-
 def release(kind):
     """The release entry KIND of S1 to YH at the point, in ns."""
-    output = block(block(liberty_text(), f"cell ({CELL})"), "pin (YH)")
+    output = block(block(liberty_text(LIB), f"cell ({CELL})"), "pin (YH)")
     groups = [block(output[at:], "timing ()") for at in [match.start() for match in re.finditer(r"timing \(\)", output)]]
     chosen = [group for group in groups if re.search(r'related_pin\s*:\s*"S1"', group)
               and re.search(r"timing_type\s*:\s*three_state_disable", group)]
     assert len(chosen) == 1, f"{len(chosen)} release groups of S1 to YH"
-    table = block(chosen[0], f"{kind} (")
-    slews = [float(word) for word in re.search(r'index_1\s*\("([^"]*)"', table)[1].split(",")]
-    loads = [float(word) for word in re.search(r'index_2\s*\("([^"]*)"', table)[1].split(",")]
-    rows = [[float(word) for word in row.split(",")] for row in re.findall(r'"([^"]*)"', table.split("values")[1])]
-    return rows[slews.index(SLEW_NS)][loads.index(LOAD_PF)]
+    return entry(block(chosen[0], f"{kind} ("), SLEW_NS, LOAD_PF)
 
 
 def yh_capacitance():
-    output = block(block(liberty_text(), f"cell ({CELL})"), "pin (YH)")
+    output = block(block(liberty_text(LIB), f"cell ({CELL})"), "pin (YH)")
     return float(re.search(r"^\s*capacitance\s*:\s*([-+\d.eE]+)", output, re.M)[1])
 
 
