@@ -75,7 +75,11 @@ The findings of the design review of the plan are given below.
        ``universal_1_power_up`` ramps VDDL after VDDH and reports
        ``lv_gate_overdrive_v``, the largest voltage across any lv device's
        gate less VDDL, which ``tests/built/test_universal_overdrive.py``
-       judges. idulc_universal_dox_1 comes with the studies.
+       judges against 0.05 V. No bench ramps VDDH with VDDL up. A VDDH
+       ramp of 1 us in that order takes the lv load PMOS of the level-down
+       in idulc_universal_1 and idulc_leveldown_1 above VDDL by more than
+       that margin for a short time, so the check fails in that case.
+       idulc_universal_dox_1 comes with the studies.
    * - R3
      - One converter could not serve both directions of a pad. Wired for
        up-conversion, down mode failed. Wired for down-conversion, up mode

@@ -69,6 +69,7 @@ class Sheet:
     kit_called: str         # the kit's cell in running text
     kit_run: str            # how the kit's cell was run, in whole sentences
     transient: str          # bench of swing, delay and power
+    real_edge: str          # how a real driver moves the delays, in whole sentences, or ""
     loads: tuple            # (load, figure suffix) of each delay table
     worst: bool             # whether the slow corner's worst points were run
     lowest: Lowest          # the section on the lowest working level
@@ -117,6 +118,10 @@ SHEETS = {
                       "ships no extracted netlist of it. That netlist has no wiring capacitance, which favours "
                       "the kit's cell."),
         transient  = "levelup_1_transient",
+        real_edge  = ("Behind a real cell, Y rises later than this page and the Liberty give at the same "
+                      "slew, because the ratioed hv pull-down needs nearly all of VDDL on its gate, which a "
+                      "real edge reaches late and the Miller charge of the wide pull-down slows further, so a "
+                      "path through the cell needs that margin."),
         loads      = (("45 fF", ""), ("200 fF", "_200f")),
         worst      = True,
         lowest     = Lowest(
@@ -141,7 +146,9 @@ SHEETS = {
             design = ("In normal operation an hv NMOS gated by VDDL holds the node OFF of the VDDL sense at "
                       "VSS, against a PMOS mirror that a chain of five diode-connected hv PMOS biases to about "
                       "a nanoampere. With VDDL at 0 V the mirror pulls OFF up, and OFF pulls XB to VSS through "
-                      "the NMOS force and AB through the NMOS clear, so that X goes to VDDH and Y to 0 V."),
+                      "the NMOS force and AB through the NMOS clear, so that X goes to VDDH and Y to 0 V. The "
+                      "mirror carries least with slow models at low temperature, so there OFF rises slowly, and "
+                      "Y stays high for a long time after VDDL falls from a high input."),
             rows   = (("static_na",                   "Current of all supplies, both up (nA)"),
                       ("vddh_ramp_y_pct",             "Y after VDDH ramps up, VDDL at 0 V (% of VDDH)"),
                       ("vddl_ramp_down_off_rail_pct", "Y from the nearer rail after VDDL falls (% of VDDH)"),
@@ -162,6 +169,7 @@ SHEETS = {
                       "sg13g2_LevelDown core. The delay limits of the specification are the slower edge of "
                       "the same core."),
         transient  = "leveldown_1_transient",
+        real_edge  = "",
         loads      = (("45 fF", ""),),
         worst      = False,
         lowest     = Lowest(
@@ -204,7 +212,11 @@ SHEETS = {
                        "down mode the pad-side input AH to the core-side output YL. YH is a three-state output, "
                        "driven in up mode alone, so that the pad can be driven from outside in the other modes."),
         transient   = "universal_1_transient",
-        edges       = "Each edge of AL and AH is a straight ramp whose 20 % to 80 % time is 0.15 ns.",
+        edges       = ("Each edge of AL and AH is a straight ramp whose 20 % to 80 % time is 0.15 ns. Behind "
+                       "a real cell, YH rises later than this page and the Liberty give at the same slew, "
+                       "because the ratioed hv pull-down needs nearly all of VDDL on its gate, which a real "
+                       "edge reaches late and the Miller charge of the wide pull-down slows further, so a path "
+                       "through the cell needs that margin."),
         lowest      = Lowest(
             bench    = "universal_1_lowest_vddl",
             figure   = "vddl_v",
@@ -245,16 +257,20 @@ SHEETS = {
             title   = "Mode Changes",
             caption = "Mode changes",
             text    = ("The input of a converter whose switch is off is held low by an NMOS driven from that "
-                       "switch's own control, so that the switch opens as the hold closes and the input is not "
-                       "shorted to VSS (idulc Review Table, section 2, finding M2).",
+                       "switch's own control, so that the switch opens as the hold closes (idulc Review Table, "
+                       "section 2, finding M2). On a slow select edge the up switch and its hold conduct "
+                       "together for a short time, and AL then sources current through the switch into the "
+                       "hold.",
                        "The bench universal_1_mode_change steps the selects through every change between the "
                        "four select codes with AL and AH held at each level and 45 fF on each output, with YH "
-                       "pulled through 100 kOhm to each rail in turn while released. It measures the charge and "
-                       "the peak current that flow through AL and AH when the switch of each opens, and the "
-                       "largest excursion of YH and YL beyond the band between their settled levels before and "
-                       "after each change. The figures at each corner are given in the table below. The limits "
-                       "of the switch-off figures are those of the idulc Library Description, section 5.4, and "
-                       "those of the excursions the specification's."),
+                       "pulled through 100 kOhm to each rail in turn while released. Each select edge is a "
+                       "straight ramp of 0.25 ns from 0 % to 100 %. The bench measures the charge and the peak "
+                       "current that flow through AL and AH when the switch of each opens, and the largest "
+                       "excursion of YH and YL beyond the band between their settled levels before and after "
+                       "each change. A slower select edge gives a larger switch-off charge and a larger excursion "
+                       "of YH (idulc Library Description, section 5.4). The figures at each corner are given in "
+                       "the table below. The limits of the switch-off figures are those of the idulc Library "
+                       "Description, section 5.4, and those of the excursions the specification's."),
             rows    = (("al_switch_off_fc",      "Charge through AL at its switch-off (fC)"),
                        ("ah_switch_off_fc",      "Charge through AH at its switch-off (fC)"),
                        ("al_switch_off_peak_ua", "Peak current of AL at its switch-off (uA)"),
@@ -270,7 +286,9 @@ SHEETS = {
             text    = ("In normal operation the VDDL sense holds its node VDDL_OFF at VSS, and an inverter of "
                        "VDDH on VDDL holds VDDH_OFF at VSS. With VDDL at 0 V the sense's mirror pulls VDDL_OFF up "
                        "to VDDH, and three NMOS force both pad-side enables off and set the up converter's "
-                       "latch, so that YH is released whatever the enables held before. With VDDH at 0 V, "
+                       "latch, so that YH is released whatever the enables held before. The mirror carries a "
+                       "nanoampere or less, least with slow models at low temperature, so there VDDL_OFF rises "
+                       "slowly, and YH stays driven for a long time after VDDL falls in up mode. With VDDH at 0 V, "
                        "VDDH_OFF rises to VDDL and takes every pad-side node to VSS, and an hv PMOS gated by VDDH "
                        "holds the level-down's node at VDDL, so that YL goes to 0 V. YL comes from a NOR on VDDL "
                        "gated by the core-side down enable, so that it is 0 V in block and up modes whatever the "
@@ -626,6 +644,8 @@ def converter_page(sheet, source, libs, run, spec):
             f"its netlist extracted from layout by ``signoff extract``. {sheet.kit_run} The input A is "
             "driven by a straight ramp whose 20 % to 80 % time is 0.15 ns. Delays run from 50 % of "
             f"{supply_in} on A to 50 % of {supply_out} on Y.")
+    if sheet.real_edge:
+        text += " " + sheet.real_edge
     if sheet.worst:
         text += " " + worst_text([point[3] for point in worst_points], slow)
     text += " The limit of each row is the locked specification's."

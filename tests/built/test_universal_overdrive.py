@@ -6,10 +6,11 @@
 The bench universal_1_power_up prints lv_gate_overdrive_v, the largest
 voltage between the gate of an sg13_lv device and any other terminal of it,
 over the whole transient of every case, less VDDL. Its cases include VDDL
-ramped up after VDDH is up, in 1 us and in 1 ms (design review, R2). No
-specification row reads the figure, so this test judges it at each sign-off
-corner on the extracted netlist, from the run of `signoff run
-signoff/central.toml`.
+ramped up after VDDH is up, in 1 us and in 1 ms (design review, R2). None
+ramps VDDH with VDDL up, where a 1 us ramp takes the figure above MARGIN_V
+(Library Description, section 6.3). No specification row reads the figure,
+so this test judges it at each sign-off corner on the extracted netlist,
+from the run of `signoff run signoff/central.toml`.
 
 The figure must be at most MARGIN_V. The margin passes the 2 mV to 21 mV
 that a supply ramp coupled onto a node in the first runs, on the schematic
