@@ -983,9 +983,8 @@ at the slow corner by hand from the kit's model parameters, and
 factor of 1.4 of it. The same bench prints the glitch figures of YH and YL
 that the specification's mode-change rows judge.
 
-These figures hold for the bench's select edge. A slower select edge keeps
-the up switch and the AL hold conducting together for longer, and gives a
-larger switch-off charge and a larger excursion of YH. With a select edge
+These figures hold for the bench's select edge. A slower select edge gives
+a larger switch-off charge and a larger excursion of YH. With a select edge
 of tens of nanoseconds, AL was seen to source more charge than its limit
 above at the fast corner, in a run outside the project's benches. A block
 that drives the selects with slow edges must allow for both.

@@ -69,7 +69,6 @@ class Sheet:
     kit_called: str         # the kit's cell in running text
     kit_run: str            # how the kit's cell was run, in whole sentences
     transient: str          # bench of swing, delay and power
-    real_edge: str          # how a real driver moves the delays, in whole sentences, or ""
     loads: tuple            # (load, figure suffix) of each delay table
     worst: bool             # whether the slow corner's worst points were run
     lowest: Lowest          # the section on the lowest working level
@@ -118,10 +117,6 @@ SHEETS = {
                       "ships no extracted netlist of it. That netlist has no wiring capacitance, which favours "
                       "the kit's cell."),
         transient  = "levelup_1_transient",
-        real_edge  = ("Behind a real cell, Y rises later than this page and the Liberty give at the same "
-                      "slew, because the ratioed hv pull-down needs nearly all of VDDL on its gate, which a "
-                      "real edge reaches late and the Miller charge of the wide pull-down slows further, so a "
-                      "path through the cell needs that margin."),
         loads      = (("45 fF", ""), ("200 fF", "_200f")),
         worst      = True,
         lowest     = Lowest(
@@ -169,7 +164,6 @@ SHEETS = {
                       "sg13g2_LevelDown core. The delay limits of the specification are the slower edge of "
                       "the same core."),
         transient  = "leveldown_1_transient",
-        real_edge  = "",
         loads      = (("45 fF", ""),),
         worst      = False,
         lowest     = Lowest(
@@ -212,11 +206,7 @@ SHEETS = {
                        "down mode the pad-side input AH to the core-side output YL. YH is a three-state output, "
                        "driven in up mode alone, so that the pad can be driven from outside in the other modes."),
         transient   = "universal_1_transient",
-        edges       = ("Each edge of AL and AH is a straight ramp whose 20 % to 80 % time is 0.15 ns. Behind "
-                       "a real cell, YH rises later than this page and the Liberty give at the same slew, "
-                       "because the ratioed hv pull-down needs nearly all of VDDL on its gate, which a real "
-                       "edge reaches late and the Miller charge of the wide pull-down slows further, so a path "
-                       "through the cell needs that margin."),
+        edges       = "Each edge of AL and AH is a straight ramp whose 20 % to 80 % time is 0.15 ns.",
         lowest      = Lowest(
             bench    = "universal_1_lowest_vddl",
             figure   = "vddl_v",
@@ -329,6 +319,12 @@ PAPER = {
     "up_input_v":    0.65,
     "down_input_v":  0.60,
 }
+
+# What a real driver does to the rising output of an up-converting cell.
+REAL_EDGE = ("Behind a real cell, {output} rises later than this page and the Liberty give at the same slew, "
+             "because the ratioed hv pull-down needs nearly all of VDDL on its gate, which a real edge reaches "
+             "late and the Miller charge of the wide pull-down slows further, so a path through the cell needs "
+             "that margin.")
 
 # Digits of a printed figure, by the unit its name ends in.
 DIGITS = {"ps": 0, "uw": 1, "pct": 2, "v": 2, "na": 2, "fc": 2, "ua": 1}
@@ -644,8 +640,8 @@ def converter_page(sheet, source, libs, run, spec):
             f"its netlist extracted from layout by ``signoff extract``. {sheet.kit_run} The input A is "
             "driven by a straight ramp whose 20 % to 80 % time is 0.15 ns. Delays run from 50 % of "
             f"{supply_in} on A to 50 % of {supply_out} on Y.")
-    if sheet.real_edge:
-        text += " " + sheet.real_edge
+    if supply_out == "VDDH":
+        text += " " + REAL_EDGE.format(output="Y")
     if sheet.worst:
         text += " " + worst_text([point[3] for point in worst_points], slow)
     text += " The limit of each row is the locked specification's."
@@ -886,8 +882,9 @@ def universal_page(sheet, source, libs, run, spec):
     text = (f"Every figure of this page was made by {run}. The figures of {sheet.cell} come from its netlist "
             "extracted from layout by ``signoff extract``. The kit has no universal converter, so no kit cell "
             "stands beside them, and the reference paper's universal converter stands in its place in a section "
-            f"of its own. {sheet.edges} Delays run from 50 % of {domain[up_input]} on {up_input} to 50 % of "
-            f"{domain[up_output]} on {up_output} in up mode, and from 50 % of {domain[down_input]} on "
+            f"of its own. {sheet.edges} {REAL_EDGE.format(output=up_output)} Delays run from 50 % of "
+            f"{domain[up_input]} on {up_input} to 50 % of {domain[up_output]} on {up_output} in up mode, "
+            f"and from 50 % of {domain[down_input]} on "
             f"{down_input} to 50 % of {domain[down_output]} on {down_output} in down mode. "
             f"{worst_text([place for _, _, place in worst_points], slow)} The limit of each row is the locked "
             "specification's.")

@@ -672,3 +672,21 @@ def test_a_page_missing_on_either_side_fails(tmp_path):
 def test_nothing_generated_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no datasheet in"):
         datasheet.compare(ROOT / "doc" / "datasheets", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Real drivers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sheet, output", [(UP, "Y"), (DOWN, None)], ids=["levelup", "leveldown"])
+def test_real_driver_sentence_only_on_up_converting_cells(tmp_path, sheet, output):
+    text = section(sheet_text(tmp_path, sheet), "Conditions")
+    assert ("Behind a real cell" in text) == (output is not None)
+    if output:
+        assert datasheet.REAL_EDGE.format(output=output) in text
+
+
+def test_real_driver_sentence_names_the_up_output(tmp_path):
+    text = section(universal_text(tmp_path), "Conditions")
+    assert datasheet.REAL_EDGE.format(output="YH") in text
+    assert text.count("Behind a real cell") == 1
